@@ -1,0 +1,95 @@
+loop: main loop gain by double injection at GAIN
+.include $ROOT/circuit/csa_wires.spice
+.param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
+.option num_threads=1
+
+* SUPPLIES AND BIAS
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias VDD IBIAS 100u
+
+* MACRO, OPENED AT GAIN
+* The top netlist is repeated here with the probe between the core's output and the
+* follower's gate. Vprobe carries the voltage injection, Iprobe the current injection.
+Xcore VDD VSS IN OUT GAINA FOLD TPLATE VFB IBIAS VBNC VBP VBPC csa_core
+Xout VDD VSS GAINB OUT A A VBO VBC VBB csa_out
+Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
+Xtest VDD VSS TEST TEST_EN TPLATE csa_test
+Xwires VSS IN GAINB FOLD A OUT csa_wires
+Vprobe GAINB GAINA dc 0 ac 1
+Iprobe 0 GAINB dc 0 ac 0
+
+* DETECTOR AND CHARGE INJECTION
+Cdet IN VSS {cdet}
+Cinj IN INJ 1p
+Rinj INJ QSRC 50
+Vcharge QSRC 0 0
+
+* LINE LOAD
+Cline OUT VSS {cline}
+Rline OUT RAIL 100
+Vrail RAIL 0 {vrail}
+
+* DECAY BIAS AND TEST PORT
+Vfb VFB 0 {vrail - vfb_offset}
+Rtest TEST TSRC 50
+Vtest TSRC 0 0
+Rtesten TEST_EN ENSRC 50
+Vtesten ENSRC 0 0
+
+.control
+* QUIESCENT POINT
+op
+let offset = v(rail) - v(vfb)
+set offset = "$&offset"
+let vq = v(out)
+set vq = "$&vq"
+set moved = 1
+set pass = 0
+while $pass < 3
+  alter vrail = $vq
+  alter vfb = $vq - $offset
+  op
+  let moved = abs(v(out) - $vq)
+  set moved = "$&moved"
+  let vq = v(out)
+  set vq = "$&vq"
+  let next = $pass + 1
+  set pass = "$&next"
+  if $moved < 1e-3
+    break
+  end
+end
+if $moved >= 1e-3
+  echo "quiescent OUT did not settle"
+  quit 1
+end
+echo "vq = $vq"
+
+* VOLTAGE INJECTION
+ac dec 40 100 10g
+let va = v(gaina)
+let vb = v(gainb)
+set voltage_plot = $curplot
+
+* CURRENT INJECTION
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 100 10g
+let tv = -{$voltage_plot}.va/{$voltage_plot}.vb
+let ti = i(vprobe)/(1 - i(vprobe))
+let loopgain = (tv*ti - 1)/(tv + ti + 2)
+let gain_db = db(loopgain)
+let phase_deg = 180/pi*cph(loopgain)
+meas ac crossover when gain_db=0 fall=1
+meas ac phase_x find phase_deg at=crossover
+meas ac gain_10k find gain_db at=10k
+meas ac gain_1m find gain_db at=1meg
+let pm_deg = 180 + phase_x
+let crossover_mhz = crossover/1e6
+echo "pm_deg = $&pm_deg"
+echo "crossover_mhz = $&crossover_mhz"
+echo "loop_gain_1mhz_db = $&gain_1m"
+echo "loop_gain_10khz_db = $&gain_10k"
+.endc
+.end

@@ -1,0 +1,60 @@
+ENC bench, CR-RC 1 us shaping, 33 pF detector
+.include $ROOT/bench/fixture.inc
+.include $ROOT/circuit/csa.spice
+.include $ROOT/circuit/csa_wires.spice
+
+.param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
+.csparam feedback_offset = {vfb_offset}
+
+.option num_threads=1
+* Sparse 1.3 is forced because KLU returns wrong .noise results.
+.option sparse
+
+.control
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+
+* QUIESCENT LEVEL
+op
+let quiescent = v(out)
+set level = $&quiescent
+repeat 3
+  alter vrail dc = $level
+  alter vfb dc = $level - $&feedback_offset
+  op
+  let shift = abs(v(out) - $level)
+  let quiescent = v(out)
+  set level = $&quiescent
+  if shift < 1e-3
+    set settled
+    break
+  end
+end
+if $?settled
+  echo "quiescent output $level V, VFB $&v(vfb) V"
+else
+  echo "error: quiescent output still moving after 3 passes, last shift $&shift V"
+  quit 1
+end
+
+* OUTPUT NOISE
+* The trailing 1 on the noise line makes ngspice keep every device and every noise
+* source. Without sqrnoise a negative density turns into NaN and the total reads low,
+* so densities are written in V^2/Hz where the sign stays visible.
+alter vcharge acmag = 1
+noise v(out) vcharge dec 20 10 1g 1
+* The spectra sit in the plot before the integrated totals.
+setplot previous
+wrdata noise_density.txt all
+
+* CHARGE STEP
+* The save list comes only here because any save list drops the per-device noise.
+alter @vcharge[pwl] = [ 0 0 1u 0 1.001u 1m ]
+save out qsrc
+tran 2n 20u
+let charge = @cinj[capacitance] * (v(qsrc) - v(qsrc)[0])
+wrdata charge_step.txt v(out) charge
+.endc
+.end

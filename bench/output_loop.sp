@@ -1,0 +1,139 @@
+output_loop: local loop gain of the output stage by double injection at A
+.include $ROOT/circuit/csa_wires.spice
+.param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
+.option num_threads=1
+
+* SUPPLIES AND BIAS
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Ibias VDD IBIAS 100u
+
+* MACRO, OPENED AT A
+* The top netlist is repeated here with the probe between the node that MC and IB drive
+* and the shunt's gate. Vprobe carries the voltage injection, Iprobe the current injection.
+Xcore VDD VSS IN OUT GAIN FOLD TPLATE VFB IBIAS VBNC VBP VBPC csa_core
+Xout VDD VSS GAIN OUT A AG VBO VBC VBB csa_out
+Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
+Xtest VDD VSS TEST TEST_EN TPLATE csa_test
+Xwires VSS IN GAIN FOLD A OUT csa_wires
+Vprobe AG A dc 0 ac 1
+Iprobe 0 AG dc 0 ac 0
+
+* DETECTOR LEAKAGE
+* A DC current into IN moves OUT to the 0.8 V-low point for the second measurement.
+Ileak 0 IN dc 0
+
+* DETECTOR AND CHARGE INJECTION
+Cdet IN VSS {cdet}
+Cinj IN INJ 1p
+Rinj INJ QSRC 50
+Vcharge QSRC 0 0
+
+* LINE LOAD
+Cline OUT VSS {cline}
+Rline OUT RAIL 100
+Vrail RAIL 0 {vrail}
+
+* DECAY BIAS AND TEST PORT
+Vfb VFB 0 {vrail - vfb_offset}
+Rtest TEST TSRC 50
+Vtest TSRC 0 0
+Rtesten TEST_EN ENSRC 50
+Vtesten ENSRC 0 0
+
+.control
+* QUIESCENT POINT
+op
+let offset = v(rail) - v(vfb)
+set offset = "$&offset"
+let vq = v(out)
+set vq = "$&vq"
+set moved = 1
+set pass = 0
+while $pass < 3
+  alter vrail = $vq
+  alter vfb = $vq - $offset
+  op
+  let moved = abs(v(out) - $vq)
+  set moved = "$&moved"
+  let vq = v(out)
+  set vq = "$&vq"
+  let next = $pass + 1
+  set pass = "$&next"
+  if $moved < 1e-3
+    break
+  end
+end
+if $moved >= 1e-3
+  echo "quiescent OUT did not settle"
+  quit 1
+end
+echo "vq = $vq"
+
+* QUIESCENT POINT AND 0.8 V-LOW POINT
+let vlow = $vq - 0.8
+set vlow = "$&vlow"
+foreach point 0 1
+  if $point > 0
+* Bisection on a leakage current into IN, by count, until OUT sits 0.8 V below its quiescent level.
+    set lo = 0
+    set hi = 2e-6
+    set count = 0
+    while $count < 30
+      let mid = ($lo + $hi)/2
+      set mid = "$&mid"
+      alter ileak dc = $mid
+      op
+      let vo = v(out)
+      if vo > $vlow
+        set lo = $mid
+      else
+        set hi = $mid
+      end
+      let next = $count + 1
+      set count = "$&next"
+    end
+    let miss = abs(vo - $vlow)
+    if miss > 5e-3
+      echo "low point not reached"
+      quit 1
+    end
+    let load_ma = (v(rail) - vo)/100*1e3
+    echo "load_low_ma = $&load_ma"
+  end
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 40 1k 10g
+  let va = v(a)
+  let vb = v(ag)
+  set voltage_plot = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 40 1k 10g
+  let tv = -{$voltage_plot}.va/{$voltage_plot}.vb
+  let ti = i(vprobe)/(1 - i(vprobe))
+  let loopgain = (tv*ti - 1)/(tv + ti + 2)
+  let gain_db = db(loopgain)
+  let phase_deg = 180/pi*cph(loopgain)
+  meas ac crossover when gain_db=0 fall=1
+  meas ac phase_x find phase_deg at=crossover
+  let pm = 180 + phase_x
+  let fc = crossover/1e6
+  if $point > 0
+    echo "pm_low_deg = $&pm"
+    echo "crossover_low_mhz = $&fc"
+    set pm_low = "$&pm"
+  else
+    echo "pm_quiescent_deg = $&pm"
+    echo "crossover_quiescent_mhz = $&fc"
+    set pm_quiescent = "$&pm"
+  end
+end
+
+let pm_deg = $pm_quiescent
+if $pm_low < $pm_quiescent
+  let pm_deg = $pm_low
+end
+echo "pm_deg = $&pm_deg"
+.endc
+.end

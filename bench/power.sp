@@ -1,0 +1,60 @@
+power: quiescent power from a settled transient
+.include $ROOT/circuit/csa.spice
+.include $ROOT/circuit/csa_wires.spice
+.include $ROOT/bench/fixture.inc
+.param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
+.option num_threads=1
+.save v(out) v(vdd) v(rail) v(vfb) i(vdd)
+
+.control
+* QUIESCENT POINT
+* Vector values live in their own plot, so values that cross analyses are kept as variables.
+op
+let offset = v(rail) - v(vfb)
+set offset = "$&offset"
+let vq = v(out)
+set vq = "$&vq"
+set moved = 1
+set pass = 0
+while $pass < 3
+  alter vrail = $vq
+  alter vfb = $vq - $offset
+  op
+  let moved = abs(v(out) - $vq)
+  set moved = "$&moved"
+  let vq = v(out)
+  set vq = "$&vq"
+  let next = $pass + 1
+  set pass = "$&next"
+  if $moved < 1e-3
+    break
+  end
+end
+if $moved >= 1e-3
+  echo "quiescent OUT did not settle"
+  quit 1
+end
+let vfb_pin = $vq - $offset
+echo "vq = $vq"
+echo "vfb = $&vfb_pin"
+
+let vdd_supply = v(vdd)
+set vdd_supply = "$&vdd_supply"
+
+* SETTLED TRANSIENT
+* The operating point alone can fall back to a transient one silently, so the supply
+* current is averaged over a transient that starts from it.
+tran 10n 20u 0 20n
+meas tran idd avg i(vdd) from=10u to=20u
+meas tran vout_end find v(out) at=20u
+let drift = abs(vout_end - $vq)
+if drift > 2e-3
+  echo "OUT drifted during the power run"
+  quit 1
+end
+let quiescent_mw = -idd*$vdd_supply*1e3
+let supply_ma = -idd*1e3
+echo "quiescent_mw = $&quiescent_mw"
+echo "supply_ma = $&supply_ma"
+.endc
+.end

@@ -1,0 +1,73 @@
+startup: settling after a 10 us supply ramp
+.include $ROOT/circuit/csa.spice
+.include $ROOT/circuit/csa_wires.spice
+.include $ROOT/bench/fixture.inc
+.param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
+.option num_threads=1
+.save v(out) v(vdd) v(rail) v(vfb)
+
+.control
+* QUIESCENT POINT
+* Vector values live in their own plot, so values that cross analyses are kept as variables.
+op
+let offset = v(rail) - v(vfb)
+set offset = "$&offset"
+let vq = v(out)
+set vq = "$&vq"
+set moved = 1
+set pass = 0
+while $pass < 3
+  alter vrail = $vq
+  alter vfb = $vq - $offset
+  op
+  let moved = abs(v(out) - $vq)
+  set moved = "$&moved"
+  let vq = v(out)
+  set vq = "$&vq"
+  let next = $pass + 1
+  set pass = "$&next"
+  if $moved < 1e-3
+    break
+  end
+end
+if $moved >= 1e-3
+  echo "quiescent OUT did not settle"
+  quit 1
+end
+let vfb_pin = $vq - $offset
+echo "vq = $vq"
+echo "vfb = $&vfb_pin"
+
+* RAMPED SUPPLY
+* VDD, the rail, VFB and the bias current all ramp from zero over 10 us, the rail to the
+* quiescent OUT found above.
+let vdd_end = v(vdd)
+set vdd_end = "$&vdd_end"
+let vfb_end = $vq - $offset
+set vfb_end = "$&vfb_end"
+alter @vdd[pwl] = [ 0 0 10u $vdd_end ]
+alter @vrail[pwl] = [ 0 0 10u $vq ]
+alter @vfb[pwl] = [ 0 0 10u $vfb_end ]
+alter @ibias[pwl] = [ 0 0 10u 100u ]
+tran 50n 5000u 0 1u uic
+let upper = $vq + 0.01
+let lower = $vq - 0.01
+meas tran vout_end find v(out) at=5000u
+let miss = abs(vout_end - $vq)
+if miss > 0.01
+  echo "OUT did not settle within the run"
+  quit 1
+end
+meas tran t_upper when v(out)=upper cross=last
+meas tran t_lower when v(out)=lower cross=last
+let t_last = 0
+if t_upper > t_last
+  let t_last = t_upper
+end
+if t_lower > t_last
+  let t_last = t_lower
+end
+let settle_us = t_last*1e6
+echo "settle_us = $&settle_us"
+.endc
+.end
