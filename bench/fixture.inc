@@ -1,13 +1,10 @@
-* Shared bench fixture around the macro. Every deck includes it, sets cdet, cline,
-* vfb_offset and vrail, and drives the sources below from its own control block.
+* Shared testbench fixture around the macro. Each deck places the macro itself, sets cdet,
+* cline, vfb_offset and vrail, and drives the sources below from its own control block.
 
 * SUPPLIES AND BIAS
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias VDD IBIAS 100u
-
-* MACRO
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 
 * DETECTOR AND CHARGE INJECTION
 Cdet IN VSS {cdet}

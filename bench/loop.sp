@@ -1,12 +1,8 @@
 loop: main loop gain by double injection at GAIN
 .include $ROOT/circuit/csa_wires.spice
+.include $ROOT/bench/fixture.inc
 .param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
 .option num_threads=1
-
-* SUPPLIES AND BIAS
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-Ibias VDD IBIAS 100u
 
 * MACRO, OPENED AT GAIN
 * The top netlist is repeated here with the probe between the core's output and the
@@ -18,24 +14,6 @@ Xtest VDD VSS TEST TEST_EN TPLATE csa_test
 Xwires VSS IN GAINB FOLD A OUT csa_wires
 Vprobe GAINB GAINA dc 0 ac 1
 Iprobe 0 GAINB dc 0 ac 0
-
-* DETECTOR AND CHARGE INJECTION
-Cdet IN VSS {cdet}
-Cinj IN INJ 1p
-Rinj INJ QSRC 50
-Vcharge QSRC 0 0
-
-* LINE LOAD
-Cline OUT VSS {cline}
-Rline OUT RAIL 100
-Vrail RAIL 0 {vrail}
-
-* DECAY BIAS AND TEST PORT
-Vfb VFB 0 {vrail - vfb_offset}
-Rtest TEST TSRC 50
-Vtest TSRC 0 0
-Rtesten TEST_EN ENSRC 50
-Vtesten ENSRC 0 0
 
 .control
 * QUIESCENT POINT

@@ -1,5 +1,6 @@
 ENC bench, CR-RC 1 us shaping, 33 pF detector
 .include $ROOT/bench/fixture.inc
+Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 

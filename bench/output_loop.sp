@@ -1,12 +1,8 @@
 output_loop: local loop gain of the output stage by double injection at A
 .include $ROOT/circuit/csa_wires.spice
+.include $ROOT/bench/fixture.inc
 .param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
 .option num_threads=1
-
-* SUPPLIES AND BIAS
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-Ibias VDD IBIAS 100u
 
 * MACRO, OPENED AT A
 * The top netlist is repeated here with the probe between the node that MC and IB drive
@@ -22,24 +18,6 @@ Iprobe 0 AG dc 0 ac 0
 * DETECTOR LEAKAGE
 * A DC current into IN moves OUT to the 0.8 V-low point for the second measurement.
 Ileak 0 IN dc 0
-
-* DETECTOR AND CHARGE INJECTION
-Cdet IN VSS {cdet}
-Cinj IN INJ 1p
-Rinj INJ QSRC 50
-Vcharge QSRC 0 0
-
-* LINE LOAD
-Cline OUT VSS {cline}
-Rline OUT RAIL 100
-Vrail RAIL 0 {vrail}
-
-* DECAY BIAS AND TEST PORT
-Vfb VFB 0 {vrail - vfb_offset}
-Rtest TEST TSRC 50
-Vtest TSRC 0 0
-Rtesten TEST_EN ENSRC 50
-Vtesten ENSRC 0 0
 
 .control
 * QUIESCENT POINT

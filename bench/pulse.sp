@@ -2,6 +2,7 @@ pulse: charge gain, rise, decay and full-scale step
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
+Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
 .option num_threads=1
 .save v(out) v(in) v(rail) v(vfb) @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -46,6 +47,7 @@ meas tran low_s min v(out) from=1u to=5u
 meas tran tlow_s min_at v(out) from=1u to=5u
 set tlow_s = "$&tlow_s"
 let step_s = base_s - low_s
+wrdata pulse_small.txt v(out)
 let lvl10 = base_s - 0.1*step_s
 let lvl90 = base_s - 0.9*step_s
 let lvle = base_s - step_s/exp(1)
@@ -70,6 +72,7 @@ meas tran low_f min v(out) from=1u to=5u
 meas tran tlow_f min_at v(out) from=1u to=5u
 set tlow_f = "$&tlow_f"
 let step_f = base_f - low_f
+wrdata pulse_full.txt v(out)
 let lvl10 = base_f - 0.1*step_f
 let lvl90 = base_f - 0.9*step_f
 let lvle = base_f - step_f/exp(1)

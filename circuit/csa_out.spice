@@ -3,7 +3,7 @@
 * FOLLOWER AND CURRENT SOURCE
 XI1 DF VBOF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ 1.2 mA with about 0.3 V of VSD
 XMC A VBC DF VDD sky130_fd_pr__pfet_g5v0d10v5 W=100 L=0.5 nf=10 AD=14.5 AS=17.4 PD=102.9 PS=123.5 $ passes I1 - IF to A
-XMF DF GAIN OUT OUT sky130_fd_pr__nfet_g5v0d10v5 W=600 L=1 nf=30 AD=87 AS=92.8 PD=608.7 PS=649.3 $ follower, body on source in its own p-well; sized for GAIN's load
+XMF DF GAIN OUT OUT sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=1 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ follower, body on source in its own p-well; wide for a small VGS at fs_hot
 
 * SHUNT AND ITS GATE NODE
 * A and AG are one net at the level above. They are separate ports so that a testbench can open the local loop there.
@@ -16,12 +16,18 @@ XCA3 AZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCA4 AZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * BIAS FILTERS
-XRRO1 RO1 VSS VBO VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ MOS resistor with its gate on VSS
+XRRO1 RO1 VSS VBO VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ complementary MOS resistor: the PMOS holds the value at ss_cold
+XRRO1N RO1 VDD VBO VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
 XRRO2 RO2 VSS RO1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRO2N RO2 VDD RO1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XRRO3 RO3 VSS RO2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRO3N RO3 VDD RO2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XRRO4 RO4 VSS RO3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRO4N RO4 VDD RO3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XRRO5 RO5 VSS RO4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRO5N RO5 VDD RO4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XRRO6 VBOF VSS RO5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRO6N VBOF VDD RO5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XCO1 VBOF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.7 pF to VDD, I1 is referred to the supply
 XCO2 VBOF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRRB1 RB1 VDD VBB VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ NMOS because VBB sits near 1.1 V, where a PMOS resistor turns off at ss_cold

@@ -9,5 +9,5 @@ XMTGN TEST TEST_EN TPLATE VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 AD=2.9 AS=
 XMTGP TEST TEST_EN_B TPLATE VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ conducts only above mid-rail, where the pair stays under 1 kohm
 
 * PLATE GROUND
-XMGND TPLATE TEST_EN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=2 AD=2.9 AS=5.8 PD=20.58 PS=41.16 $ L 2 because shorter fully-on devices read negative thermal noise in this kit; 0.6 ns to ground
+XMGND TPLATE TEST_EN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=4 nf=4 AD=5.8 AS=8.7 PD=41.16 PS=61.74 $ L 4 because shorter fully-on devices read negative thermal noise in this kit; about 0.5 ns to ground
 .ends

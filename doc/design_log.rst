@@ -1,0 +1,172 @@
+Design log
+==========
+
+Each entry is a design failure met while bringing up the first cut of ``csa``. Unless said
+otherwise, the runs are plain ngspice runs of the project testbenches on the schematic, one
+corner at a time, with the kit models loaded as ``signoff sim`` loads them.
+
+Fold-sink bias filter off at ss_cold
+------------------------------------
+
+- Symptom: in the operating-point check over the five corners, the fold sink carried
+  1.05 mA instead of 1.6 mA at ss_cold and the filtered gate VBNF sat 0.42 V below VBN.
+- Cause: the filter resistor was an NMOS with its gate on VDD. With its channel near 2.2 V
+  and VDD at 3.15 V it has no overdrive at ss_cold, so the leakage of the filter capacitor
+  set the gate voltage.
+- Fix: every filter resistor that sits near 2 V is a PMOS with its gate on VSS. The one filter
+  near 1.1 V (VBB) keeps an NMOS with its gate on VDD.
+- Run: operating-point check (quiescent point loop of the pulse testbench followed by
+  ``op``) at tt, ss_hot, ff_cold, ss_cold and fs_hot. VBNF now equals VBN within 1 mV.
+
+Output-stage current source in triode
+-------------------------------------
+
+- Symptom: I1 gave 0.87 mA instead of 1.2 mA at tt, so the follower ran at 0.56 mA.
+- Cause: the MC replica in ``csa_bias`` sat at the same density as MC, which put DF only
+  0.17 V below VDD, and the VBO diode ran at a much larger VSD than I1.
+- Fix: the MC replica runs at eight times the density of MC, which keeps about 0.4 V across
+  I1, and the VBO diode is 15 % narrower to make up for its larger VSD.
+- Run: operating-point check at the five corners. I1 is 1.14 to 1.21 mA.
+
+GAIN headroom at fs_hot
+-----------------------
+
+- Symptom: with the input device at 800/2 the main loop gain at 10 kHz was 15 dB at fs_hot
+  (38 dB at tt) and the PMOS cascode had 0.12 V across it.
+- Cause: the kit's fs parameters speed up the PMOS, so the input device's VSG, which is the
+  whole budget for the follower's VGS and the two PMOS devices above GAIN, drops to 1.26 V.
+- Fix: the input device is 450/3, the PMOS load is three 1000/8 devices, the follower is
+  1000/1, and the replica of the PMOS cascode is sized so the load keeps about 0.35 V. The
+  loss of input transconductance (3.3 mS against 5.6 mS) is taken in the ENC budget.
+- Run: ``loop`` testbench at tt, fs_hot and ss_cold, and the operating-point check.
+
+Low open-loop gain and full-scale error at tt
+---------------------------------------------
+
+- Symptom: the full-scale error was 1.05 % at tt (limit 1 %) and the full-scale step was larger
+  than the small-signal gain predicts.
+- Cause: the open-loop gain was about 930. L = 0.5 um cascodes and a load at the edge of
+  saturation gave 290 kohm at GAIN. The gain rose as GAIN swung down and the load gained
+  headroom, so the large step saw more gain than the small one.
+- Fix: cascodes at L = 1 um, then L = 2 um for the NMOS cascode, a wider and longer fold sink,
+  and about 0.35 V across the load.
+- Run: ``loop`` testbench (loop gain at 10 kHz from 26 dB to 38 dB at tt), then ``pulse`` at tt.
+
+Slow settling tail
+------------------
+
+- Symptom: the 100 fC step rose to 57 % in 20 ns and then crept to its peak over 150 ns, for a
+  10 to 90 % rise of 54 to 73 ns over the corners.
+- Cause: the cascode gates were fed straight from diode-connected replicas. The swing at GAIN
+  and the fold node kicked them through the cascodes' gate capacitance, and the bias nodes
+  relaxed with their own slow time constants.
+- Fix: RC filters on both cascode gates, with 30 pF MOS capacitors so that a full-scale swing
+  moves them by less than 4 mV.
+- Run: ``pulse`` at the five corners, 12 to 19 ns of rise. The later GAIN capacitor (see the
+  phase margin entry) brought it to 14 to 21.5 ns.
+
+Negative noise of the plate switch
+----------------------------------
+
+- Symptom: the noise testbench stopped on a negative density from the device that grounds the
+  test plate.
+- Cause: the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at short lengths. In a
+  one-device check it read negative at L = 0.5 and 1 um and positive at L = 2 um and longer; at
+  L = 2 um it was still negative inside the macro at ff_cold.
+- Fix: the plate switch is 40/4. Its on-resistance with Ctest stays under 1 ns.
+- Run: one-device ``.noise`` check at the five corners, then ``noise`` at every corner.
+
+Bias noise in the ENC
+---------------------
+
+- Symptom: ENC of 2430 e- at tt and 2990 e- at ss_hot, led by the VBO diode and the PMOS that
+  feeds the NMOS cascode replica.
+- Cause: only VBN and VBP were filtered. The 1/f noise of the small replica devices reached
+  I1 and the cascode gates at the full mirror ratio.
+- Fix: RC filters on VBO, VBB, VBNC and VBPC as well, and 40 pF on VBNF so that the filter
+  resistor's own noise at 160 kHz stays small.
+- Run: ``noise`` at tt. The ENC fell to 904 e-, led by the input device.
+
+Local loop margin at the 0.8 V-low point
+----------------------------------------
+
+- Symptom: the local loop had 42 degrees of margin at the 0.8 V-low point with 10 pF of line
+  at tt (limit 45 degrees).
+- Cause: the transconductance of MS is about three times higher there, which pushed the
+  crossover to 96 MHz, close to the output pole.
+- Fix: a 450 ohm poly resistor in series with the 7.4 pF compensation capacitor on node A,
+  for a zero near 50 MHz.
+- Run: ``output_loop`` at tt with 0 and 20 pF of line: 88 and 64 degrees.
+
+Feedback device in saturation on a full-scale step
+--------------------------------------------------
+
+- Symptom: with Mf at L/W 250 the decay after a full-scale step took 15.5 us against 10.4 us
+  after 100 fC.
+- Cause: at the VFB that gives a 10 us decay, Mf had about 0.65 V of overdrive, so it left
+  triode when OUT fell 0.8 V below IN.
+- Fix: nine segments of 0.42/18.67 (L/W 400) with VFB 2.1 V below the quiescent OUT, which
+  gives about 1 V of overdrive.
+- Run: ``pulse`` at tt with VFB offsets of 2.0 and 2.15 V, then the five corners.
+
+Start-up slowed by the bias filters
+-----------------------------------
+
+- Symptom: after the filters on the cascode gates were added, OUT took 2.3 to 4 ms to settle
+  after the supply ramp, and at ff_cold it had not settled after 5 ms.
+- Cause: the filter resistors were PMOS devices with their gates on VSS and their bodies on
+  VDD. From a discharged capacitor they start below threshold, so the 30 and 40 pF filter
+  capacitors charged through a few nanoamperes.
+- Fix: every PMOS filter resistor has an NMOS in parallel with its gate on VDD. The NMOS
+  charges the filter at power-up, and the PMOS keeps the resistance at ss_cold.
+- Run: ``startup`` at the five corners, 0.96 to 1.52 ms.
+
+Phase margin at 10 pF
+---------------------
+
+- Symptom: 50 degrees at ss_hot and 53.8 to 55 degrees at tt, ss_cold and fs_hot with a 10 pF
+  detector, after the fold sink was widened to 2000/2.
+- Cause: the wide sink loaded the fold node, which pulled its pole toward the crossover.
+- Fix: the sink is 1280/2 (two devices of 640), and the MOS capacitor on GAIN is 0.19 pF.
+- Run: ``loop`` at every corner and detector: 54.5 degrees at ss_hot with 10 pF, 58.5 degrees
+  or more everywhere else. The row stays open at ss_hot.
+
+Full-scale error at the hot corners
+-----------------------------------
+
+The full-scale error depends on two things that pull against each other: the open-loop gain
+at the quiescent point, which is lowest at fs_hot where the PMOS side has the least headroom,
+and the overshoot of the small-signal step, which is largest at ss_hot. The attempts so far:
+
+1. Fold node lowered by a smaller replica ratio (1.3 times the sink's degeneration drop
+   instead of 1.42). Error 3.4 % at ss_hot.
+2. Sink degeneration cut from 500 to 400 ohm, sink widened, NMOS cascode at L = 2 um, and the
+   fold node referred to a replica of the quiescent input level. Error 2.2 % at ss_hot,
+   0.26 % at tt, 0.93 % at fs_hot.
+3. GAIN capacitor raised from 75 fF to 0.43 pF. Error 0.40 % at ss_hot but 1.97 % at fs_hot.
+   A PMOS cascode at L = 2 um on top of that gave 0.02 % at ss_hot, 1.29 % at fs_hot and
+   4.5 % at ff_cold. Neither was kept.
+
+The circuit as it stands (0.19 pF on GAIN, sink 1280/2) meets the row at four corners and
+misses it at fs_hot with 1.86 %. Mf at L/W 500 with VFB 2.3 V below OUT did not move the
+figure, so the feedback device is not the cause. Runs: ``pulse`` at the five corners for each
+attempt, and ``signoff run signoff/csa.toml`` for the kept circuit.
+
+Charge gain at the capacitor corners
+------------------------------------
+
+The gain is set by the drawn MIM area. Four units of 11.23 um give 0.938 mV/fC at tt, 0.835
+and 0.838 mV/fC at the two cap-high corners and 1.067 mV/fC at ff_cold. The spread between
+ff_cold and ss_cold is 1.28 to 1, wider than the 1.235 to 1 window, so one of the two ends
+misses whatever the centre. This is the first recorded attempt at the row.
+
+ENC at the hot corners
+----------------------
+
+1. Filters on every bias gate (2430 to 904 e- at tt).
+2. 40 pF on the fold-sink gate filter (the filter resistor's own noise at 160 kHz).
+
+At ss_hot and fs_hot the ENC is 1028 and 1052 e-. The input device gives about 620 e-, the
+three PMOS load devices about 290 e- each and the fold sink with its resistors about 420 e-.
+The load and the input device work at the overdrive that the GAIN headroom allows, so a
+further cut needs headroom that the hot corners do not have. Runs: ``noise`` at every corner.
