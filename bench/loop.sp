@@ -15,35 +15,9 @@ Xwires VSS IN GAINB FOLD A OUT csa_wires
 Vprobe GAINB GAINA dc 0 ac 1
 Iprobe 0 GAINB dc 0 ac 0
 
-.control
-* QUIESCENT POINT
-op
-let offset = v(rail) - v(vfb)
-set offset = "$&offset"
-let vq = v(out)
-set vq = "$&vq"
-set moved = 1
-set pass = 0
-while $pass < 3
-  alter vrail = $vq
-  alter vfb = $vq - $offset
-  op
-  let moved = abs(v(out) - $vq)
-  set moved = "$&moved"
-  let vq = v(out)
-  set vq = "$&vq"
-  let next = $pass + 1
-  set pass = "$&next"
-  if $moved < 1e-3
-    break
-  end
-end
-if $moved >= 1e-3
-  echo "quiescent OUT did not settle"
-  quit 1
-end
-echo "vq = $vq"
+.include $ROOT/bench/quiescent.inc
 
+.control
 * VOLTAGE INJECTION
 ac dec 40 100 10g
 let va = v(gaina)

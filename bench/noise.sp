@@ -5,40 +5,18 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .include $ROOT/circuit/csa_wires.spice
 
 .param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
-.csparam feedback_offset = {vfb_offset}
 
 .option num_threads=1
 * Sparse 1.3 is forced because KLU returns wrong .noise results.
 .option sparse
+
+.include $ROOT/bench/quiescent.inc
 
 .control
 set sqrnoise
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-
-* QUIESCENT LEVEL
-op
-let quiescent = v(out)
-set level = $&quiescent
-repeat 3
-  alter vrail dc = $level
-  alter vfb dc = $level - $&feedback_offset
-  op
-  let shift = abs(v(out) - $level)
-  let quiescent = v(out)
-  set level = $&quiescent
-  if shift < 1e-3
-    set settled
-    break
-  end
-end
-if $?settled
-  echo "quiescent output $level V, VFB $&v(vfb) V"
-else
-  echo "error: quiescent output still moving after 3 passes, last shift $&shift V"
-  quit 1
-end
 
 * OUTPUT NOISE
 * The trailing 1 on the noise line makes ngspice keep every device and every noise

@@ -19,35 +19,9 @@ Iprobe 0 AG dc 0 ac 0
 * A DC current into IN moves OUT to the 0.8 V-low point for the second measurement.
 Ileak 0 IN dc 0
 
-.control
-* QUIESCENT POINT
-op
-let offset = v(rail) - v(vfb)
-set offset = "$&offset"
-let vq = v(out)
-set vq = "$&vq"
-set moved = 1
-set pass = 0
-while $pass < 3
-  alter vrail = $vq
-  alter vfb = $vq - $offset
-  op
-  let moved = abs(v(out) - $vq)
-  set moved = "$&moved"
-  let vq = v(out)
-  set vq = "$&vq"
-  let next = $pass + 1
-  set pass = "$&next"
-  if $moved < 1e-3
-    break
-  end
-end
-if $moved >= 1e-3
-  echo "quiescent OUT did not settle"
-  quit 1
-end
-echo "vq = $vq"
+.include $ROOT/bench/quiescent.inc
 
+.control
 * QUIESCENT POINT AND 0.8 V-LOW POINT
 let vlow = $vq - 0.8
 set vlow = "$&vlow"

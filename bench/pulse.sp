@@ -5,40 +5,11 @@ pulse: charge gain, rise, decay and full-scale step
 Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
 .option num_threads=1
-.save v(out) v(in) v(rail) v(vfb) @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save v(out) v(in) v(vdd) v(rail) v(vfb) @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+.include $ROOT/bench/quiescent.inc
 
 .control
-* QUIESCENT POINT
-* Vector values live in their own plot, so values that cross analyses are kept as variables.
-op
-let offset = v(rail) - v(vfb)
-set offset = "$&offset"
-let vq = v(out)
-set vq = "$&vq"
-set moved = 1
-set pass = 0
-while $pass < 3
-  alter vrail = $vq
-  alter vfb = $vq - $offset
-  op
-  let moved = abs(v(out) - $vq)
-  set moved = "$&moved"
-  let vq = v(out)
-  set vq = "$&vq"
-  let next = $pass + 1
-  set pass = "$&next"
-  if $moved < 1e-3
-    break
-  end
-end
-if $moved >= 1e-3
-  echo "quiescent OUT did not settle"
-  quit 1
-end
-let vfb_pin = $vq - $offset
-echo "vq = $vq"
-echo "vfb = $&vfb_pin"
-
 * 100 FC STEP
 alter @vcharge[pwl] = [ 0 0 1u 0 1.001u 0.1 ]
 tran 0.2n 41u 0 2n

@@ -7,38 +7,9 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .option num_threads=1
 .save v(out) v(vdd) v(rail) v(vfb)
 
-.control
-* QUIESCENT POINT
-* Vector values live in their own plot, so values that cross analyses are kept as variables.
-op
-let offset = v(rail) - v(vfb)
-set offset = "$&offset"
-let vq = v(out)
-set vq = "$&vq"
-set moved = 1
-set pass = 0
-while $pass < 3
-  alter vrail = $vq
-  alter vfb = $vq - $offset
-  op
-  let moved = abs(v(out) - $vq)
-  set moved = "$&moved"
-  let vq = v(out)
-  set vq = "$&vq"
-  let next = $pass + 1
-  set pass = "$&next"
-  if $moved < 1e-3
-    break
-  end
-end
-if $moved >= 1e-3
-  echo "quiescent OUT did not settle"
-  quit 1
-end
-let vfb_pin = $vq - $offset
-echo "vq = $vq"
-echo "vfb = $&vfb_pin"
+.include $ROOT/bench/quiescent.inc
 
+.control
 * RAMPED SUPPLY
 * VDD, the rail, VFB and the bias current all ramp from zero over 10 us, the rail to the
 * quiescent OUT found above.

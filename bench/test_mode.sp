@@ -6,13 +6,12 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
 .param ctest_w=11.23 ctest_l=11.23 $ must equal the Ctest units in csa_core
 .option num_threads=1 reltol=1e-4
-.save v(out)
+.save v(out) v(vdd) v(rail) v(vfb)
 
 * Ctest is computed from the kit's corner parameters, never taken from the circuit, so a
 * wrong unit or a stray on TPLATE shows up as an error.
 .csparam ctest={4*sw_cap_mim_ca*(ctest_w+sw_cap_mim_dw*1e6)*(ctest_l+sw_cap_mim_dw*1e6)}
 .csparam vsupply={vdd}
-.csparam offset={vfb_offset}
 
 * SCHEDULE
 * The enable glitch carries no net charge, and the direct step is given 75 us (about seven
@@ -22,27 +21,11 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .csparam t_test=85u
 .csparam t_stop=89u
 
+.include $ROOT/bench/quiescent.inc
+
 .control
 * Every analysis opens a new plot and hides the vectors of the last one, so values that
 * cross an analysis are kept in variables or in the .csparam constants above.
-
-* QUIESCENT POINT
-op
-set vq = "$&v(out)"
-repeat 3
-  alter vrail = $vq
-  alter vfb = $vq - offset
-  op
-  let moved = abs(v(out) - $vq)
-  set vq = "$&v(out)"
-  if moved < 1m
-    break
-  end
-end
-if moved >= 1m
-  echo "quiescent OUT did not settle"
-  quit 1
-end
 
 * STIMULUS
 let t_enable_end = t_enable + 1n
