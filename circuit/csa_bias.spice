@@ -17,7 +17,7 @@ XR4 S4 VSS VSS sky130_fd_pr__res_high_po w=1 l=156.4 $ eight units in length, 51
 * PMOS LOAD AND CASCODE GATES
 XPL VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=93.75 L=8 nf=6 AD=13.59 AS=18.12 PD=95.49 PS=127.3 $ 1/32 of the core load
 XPLT X2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=187.5 L=8 nf=12 AD=27.19 AS=31.72 PD=191 PS=222.8 $ twice the density needed, so it sits in triode
-XPCR VBPC VBPC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ about fifteen times the cascode density, so the load gets about 0.35 V
+XPCR VBPC VBPC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ about eight times the cascode density, so the load gets about 0.35 V
 
 * OUTPUT STAGE GATES
 XPO VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8.8 L=1 AD=2.552 AS=2.552 PD=18.18 PS=18.18 $ 1/96 of I1, less 15 % for its larger VSD
