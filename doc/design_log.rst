@@ -73,9 +73,8 @@ Negative noise of the plate switch
 - Cause: the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise at short lengths. In a
   one-device check it read negative at L = 0.5 and 1 um and positive at L = 2 um and longer; at
   L = 2 um it was still negative inside the macro at ff_cold.
-- Fix: the plate switch is 40/4. Scaled from the measured on-resistance of the earlier 10/0.5
-  device (212 to 274 ohm over the corners), it grounds the 1 pF plate with a time constant of
-  about 0.6 ns or less. That scaling was not checked by its own run.
+- Fix: the plate switch is 40/4. A one-device operating point with 1 mV across it gives 255 to
+  546 ohm over the corners, so it grounds the 1.1 pF plate within 0.6 ns.
 - Run: one-device ``.noise`` check at the five corners, then ``noise`` at every corner.
 
 Bias noise in the ENC
