@@ -16,8 +16,5 @@ let rejection = -db(v(out)/v(vdd))
 meas ac psrr_db find rejection at=100k
 meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_1meg_db find rejection at=1meg
-echo "psrr_db = $&psrr_db"
-echo "psrr_1k_db = $&psrr_1k_db"
-echo "psrr_1meg_db = $&psrr_1meg_db"
 .endc
 .end

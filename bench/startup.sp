@@ -13,32 +13,22 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 * RAMPED SUPPLY
 * VDD, the rail, VFB and the bias current all ramp from zero over 10 us, the rail to the
 * quiescent OUT found above.
-let vdd_end = v(vdd)
-set vdd_end = "$&vdd_end"
 let vfb_end = $vq - $offset
 set vfb_end = "$&vfb_end"
-alter @vdd[pwl] = [ 0 0 10u $vdd_end ]
+alter @vdd[pwl] = [ 0 0 10u $vdd_supply ]
 alter @vrail[pwl] = [ 0 0 10u $vq ]
 alter @vfb[pwl] = [ 0 0 10u $vfb_end ]
 alter @ibias[pwl] = [ 0 0 10u 100u ]
 tran 50n 5000u 0 1u uic
-let upper = $vq + 0.01
-let lower = $vq - 0.01
 meas tran vout_end find v(out) at=5000u
 let miss = abs(vout_end - $vq)
 if miss > 0.01
   echo "OUT did not settle within the run"
   quit 1
 end
-meas tran t_upper when v(out)=upper cross=last
-meas tran t_lower when v(out)=lower cross=last
-let t_last = 0
-if t_upper > t_last
-  let t_last = t_upper
-end
-if t_lower > t_last
-  let t_last = t_lower
-end
+* OUT starts at 0 V, so its distance from the final level always crosses 10 mV at least once.
+let distance = abs(v(out) - $vq)
+meas tran t_last when distance=0.01 cross=last
 let settle_us = t_last*1e6
 echo "settle_us = $&settle_us"
 .endc
