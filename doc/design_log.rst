@@ -5,6 +5,17 @@ Each entry is a design failure met while bringing up the first cut of ``csa``. U
 otherwise, the runs are plain ngspice runs of the project testbenches on the schematic, one
 corner at a time, with the kit models loaded as ``signoff sim`` loads them.
 
+Charge gain off its centre
+--------------------------
+
+- Symptom: the first ``pulse`` run at tt gave 0.862 mV/fC against the 0.94 mV/fC centre.
+- Cause: four MIM units of 11.4 um make 1.07 pF, and the input's finite loop gain, Mf's
+  channel and the ballistic deficit add about 0.09 pF of effective feedback capacitance.
+- Fix: units of 10.87 um, then 11.23 um once the loop gain had been raised and the gain had
+  moved to 1.00 mV/fC. ``test_mode`` computes Ctest from the same unit size.
+- Run: ``pulse`` at tt: 0.939 mV/fC at 10.87 um, 1.003 after the loop-gain work, 0.918 at
+  11.23 um, and 0.938 once the cascode gates had their larger filter capacitors.
+
 Fold-sink bias filter off at ss_cold
 ------------------------------------
 

@@ -1,9 +1,10 @@
 # csa: charge-sensitive preamplifier macro
 
 `csa` is one channel of a germanium-detector readout chip in SKY130. A positive charge at IN
-gives a negative step at OUT of about 0.94 mV/fC, which the macro drives into a 100 ohm
+gives a negative step at OUT of about 0.94 mV/fC at tt, which the macro drives into a 100 ohm
 terminated line over a 0.8 V linear swing. It runs from 3.15 to 3.45 V over -40 to 85 C on
-g5v0d10v5 devices and cap_mim_m3_1 capacitors, and draws about 10 mW.
+g5v0d10v5 devices and cap_mim_m3_1 capacitors, and draws 9.85 mW at tt. Every figure on this
+page comes from `signoff run signoff/csa.toml` on the schematic with estimated wire loads.
 
 The output stage is a self-regulated current source follower. An NMOS follower sets the output
 impedance, and an NMOS shunt in a local loop sinks the load current (up to 8 mA) so that the
@@ -37,7 +38,7 @@ follower's current moves by less than 2 %.
 |---|---|---|---|
 | VDD | supply | 3.15 to 3.45 V | |
 | VSS | ground | 0 V | also the substrate |
-| IN | analog input | quiescent 1.39 to 1.78 V | detector electrode, DC coupled |
+| IN | analog input | quiescent 1.39 to 1.78 V over the corners | detector electrode, DC coupled |
 | OUT | analog output | quiescent level equal to IN, swings 0.8 V down | drives the 100 ohm line |
 | TEST | analog input | 0 V idle, 10 mV steps | test pulses |
 | TEST_EN | digital input | 0 or VDD | high connects TEST to Ctest, low grounds the plate |
