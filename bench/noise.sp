@@ -4,7 +4,7 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 
-.param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
+.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
 
 .option num_threads=1
 * Sparse 1.3 is forced because KLU returns wrong .noise results.

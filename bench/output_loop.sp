@@ -1,13 +1,15 @@
 output_loop: local loop gain of the output stage by double injection at A
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-.param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
+.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
 .option num_threads=1
 
 * MACRO, OPENED AT A
 * The top netlist is repeated here with the probe between the node that MC and IB drive
 * and the shunt's gate. Vprobe carries the voltage injection, Iprobe the current injection.
-Xcore VDD VSS IN OUT GAIN FOLD TPLATE VFB IBIAS VBNC VBP VBPC csa_core
+Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
+Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
+Xshift VDD VSS F OUT csa_shift
 Xout VDD VSS GAIN OUT A AG VBO VBC VBB csa_out
 Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
 Xtest VDD VSS TEST TEST_EN TPLATE csa_test

@@ -3,7 +3,7 @@ pulse: charge gain, rise, decay and full-scale step
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
 Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-.param cdet=33p cline=10p vfb_offset=2.1 vrail=1.7
+.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
 .option num_threads=1
 .save v(out) v(in) v(vdd) v(rail) v(vfb) @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
 

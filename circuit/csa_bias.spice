@@ -2,22 +2,22 @@
 
 * REFERENCE
 XMREF IBIAS IBIAS SREF VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=2 nf=4 AD=11.6 AS=17.4 PD=81.16 PS=121.7 $ one fold-sink unit at 100 uA
-XRREF SREF VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52 $ same 6.4 kohm unit as the fold sink
+XRREF SREF VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35 $ same 4.27 kohm unit as the fold sink
 
 * BRANCH SINKS
 XN1 VBP IBIAS S1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ eighth unit, 12.5 uA
-XR1 S1 VSS VSS sky130_fd_pr__res_high_po w=1 l=156.4 $ eight units in length, 51 kohm
+XR1 S1 VSS VSS sky130_fd_pr__res_high_po w=1 l=98.8 $ eight units in length, 34 kohm
 XN2 VBPC IBIAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ eighth unit, 12.5 uA
-XR2 S2 VSS VSS sky130_fd_pr__res_high_po w=1 l=156.4 $ eight units in length, 51 kohm
+XR2 S2 VSS VSS sky130_fd_pr__res_high_po w=1 l=98.8 $ eight units in length, 34 kohm
 XN3 VBO IBIAS S3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ eighth unit, 12.5 uA
-XR3 S3 VSS VSS sky130_fd_pr__res_high_po w=1 l=156.4 $ eight units in length, 51 kohm
+XR3 S3 VSS VSS sky130_fd_pr__res_high_po w=1 l=98.8 $ eight units in length, 34 kohm
 XN4 VBC IBIAS S4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ eighth unit, 12.5 uA
-XR4 S4 VSS VSS sky130_fd_pr__res_high_po w=1 l=156.4 $ eight units in length, 51 kohm
+XR4 S4 VSS VSS sky130_fd_pr__res_high_po w=1 l=98.8 $ eight units in length, 34 kohm
 
 * PMOS LOAD AND CASCODE GATES
 XPL VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=93.75 L=8 nf=6 AD=13.59 AS=18.12 PD=95.49 PS=127.3 $ 1/32 of the core load
 XPLT X2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=187.5 L=8 nf=12 AD=27.19 AS=31.72 PD=191 PS=222.8 $ twice the density needed, so it sits in triode
-XPCR VBPC VBPC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ about eight times the cascode density, so the load gets about 0.35 V
+XPCR VBPC VBPC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=1 AD=0.522 AS=0.522 PD=4.18 PS=4.18 $ about seven times the cascode density, so the load gets about 0.36 V
 
 * OUTPUT STAGE GATES
 XPO VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8.8 L=1 AD=2.552 AS=2.552 PD=18.18 PS=18.18 $ 1/96 of I1, less 15 % for its larger VSD
@@ -29,10 +29,13 @@ XNB VBB VBB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 AD=1.45 AS=1.45 PD=10.5
 * NMOS CASCODE GATE
 XP5 VBNC VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10.42 L=1 AD=3.022 AS=3.022 PD=21.42 PS=21.42 $ 12.5 uA source for the cascode replica
 XNCR VBNC VBNC X5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=12.5 L=2 AD=3.625 AS=3.625 PD=25.58 PS=25.58 $ 1/32 of the NMOS cascode
-* The fold node is referred to the quiescent input level, which moves 0.4 V over the corners,
-* so the cascode keeps its VDS at the 0.8 V-low point at ss_hot and the sink keeps its own at fs_hot.
-XPIN VINR VINR VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.69 L=3 AD=1.36 AS=1.36 PD=9.96 PS=9.96 $ input-device replica at its density, so VINR sits at the quiescent IN
-XRSH VINR X5 VSS sky130_fd_pr__res_high_po w=1 l=109.6 $ 36 kohm at 12.5 uA, so X5 and the fold node sit 0.45 V below IN
-XN5 X5 IBIAS S5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 AD=5.8 AS=5.8 PD=40.58 PS=40.58 $ quarter unit, 25 uA: the replica cascode's and the shift resistor's current
-XR5 S5 VSS VSS sky130_fd_pr__res_high_po w=1 l=77.6 $ four units in length
+XRX1 X5 X6 VSS sky130_fd_pr__res_high_po w=1 l=18.52 $ nine units at 12.5 uA put the fold node near 0.75 V, tracking the sink's degeneration
+XRX2 X6 X7 VSS sky130_fd_pr__res_high_po w=1 l=18.52
+XRX3 X7 X8 VSS sky130_fd_pr__res_high_po w=1 l=18.52
+XRX4 X8 X9 VSS sky130_fd_pr__res_high_po w=1 l=18.52
+XRX5 X9 X10 VSS sky130_fd_pr__res_high_po w=1 l=18.52
+XRX6 X10 X11 VSS sky130_fd_pr__res_high_po w=1 l=18.52
+XRX7 X11 X12 VSS sky130_fd_pr__res_high_po w=1 l=18.52
+XRX8 X12 X13 VSS sky130_fd_pr__res_high_po w=1 l=18.52
+XRX9 X13 VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
 .ends csa_bias

@@ -1,111 +1,59 @@
-.subckt csa_core VDD VSS IN OUT GAIN FOLD TPLATE VFB VBN VBNC VBP VBPC
+.subckt csa_core VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF
 
 * INPUT AND FOLD
-XM1 FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=450 L=3 nf=30 AD=65.25 AS=69.6 PD=458.7 PS=489.3 $ W/L 150 leaves GAIN headroom at fs_hot, 1350 um2 for 1/f
-XMSINK FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9 $ first half of 16 fold-sink units, 100 uA each; W/L 320 keeps VDSsat near 0.23 V at ss_hot
-XMSINKB FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9 $ second half of the fold sink
-XRS1 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52 $ 6.4 kohm units, 400 ohm in all, so the sink adds 4kT/400 and leaves the cascode room at ss_hot
-XRS2 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS3 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS4 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS5 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS6 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS7 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS8 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS9 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS10 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS11 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS12 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS13 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS14 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS15 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XRS16 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
+XM1A FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ six of 1000/0.5 in weak inversion: VSG near 0.95 V lifts IN for Mf
+XM1B FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1C FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1D FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1E FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1F FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XMSINK FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9 $ first half of 16 fold-sink units, 100 uA each
+XMSINKB FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9
+XRS1 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35 $ 4.27 kohm units, 267 ohm in all, so the sink leaves the cascode room at ss_hot
+XRS2 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS3 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS4 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS5 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS6 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS7 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS8 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS9 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS10 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS11 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS12 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS13 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS14 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS15 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS16 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
 XMCN GAIN VBNCF FOLD VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=2 nf=20 AD=58 AS=63.8 PD=405.8 PS=446.4 $ L 2 for output resistance at the 0.8 V-low point
 
 * CASCODE LOAD
 XMCP GAIN VBPCF LOADD VDD sky130_fd_pr__pfet_g5v0d10v5 W=500 L=1 nf=25 AD=75.4 AS=75.4 PD=527.5 PS=527.5 $ L 1 for output resistance
 XMLA LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ L 8 for 1/f, wide for a small VSD
-XMLB LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ second third of the 0.4 mA load
-XMLC LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ last third of the 0.4 mA load
+XMLB LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XMLC LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 
 * GAIN COMPENSATION
-XMCC VSS GAIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ about 0.19 pF, sets the margin at the 10 pF detector
+XMCC VSS GAIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=130 L=8 nf=13 AD=18.85 AS=21.75 PD=133.3 PS=153.9 $ about 3.2 pF
 
 * FEEDBACK
-XCF1 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23 $ four units of 1.04 pF in all centre the gain near 0.94 mV/fC
-XCF2 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
-XCF3 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
-XCF4 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
-XMF1 F1 VFB IN IN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ narrowest width, nine segments give L/W 400 so it stays in triode over the 0.8 V swing
-XMF2 F2 VFB F1 F1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ own n-well on its IN-side terminal
-XMF3 F3 VFB F2 F2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMF4 F4 VFB F3 F3 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMF5 F5 VFB F4 F4 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMF6 F6 VFB F5 F5 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMF7 F7 VFB F6 F6 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMF8 F8 VFB F7 F7 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMF9 OUT VFB F8 F8 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=18.67 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XCF1 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XCF2 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XCF3 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XCF4 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XMF1 F1 VFB IN IN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ nine segments, L/W 313 in all
+XMF2 F2 VFB F1 F1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ own n-well on its IN-side terminal
+XMF3 F3 VFB F2 F2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMF4 F4 VFB F3 F3 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMF5 F5 VFB F4 F4 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMF6 F6 VFB F5 F5 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMF7 F7 VFB F6 F6 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMF8 F8 VFB F7 F7 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMF9 F VFB F8 F8 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * TEST INJECTION
-XCT1 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23 $ same units as Cf so the test gain tracks it
-XCT2 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
-XCT3 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
-XCT4 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
-
-* BIAS FILTERS
-XRN1 VBN VSS RN1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ complementary MOS resistor: the PMOS holds the value at ss_cold
-XRN1N VBN VDD RN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
-XRN2 RN1 VSS RN2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN2N RN1 VDD RN2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN3 RN2 VSS RN3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN3N RN2 VDD RN3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN4 RN3 VSS RN4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN4N RN3 VDD RN4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN5 RN4 VSS RN5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN5N RN4 VDD RN5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN6 RN5 VSS VBNF VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN6N RN5 VDD VBNF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XCN VSS VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=13 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ 13000 um2, about 40 pF, so the resistor noise left at 160 kHz stays small
-XRP1 VBP VSS RP1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ MOS resistor, gate on VSS
-XRP1N VBP VDD RP1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
-XRP2 RP1 VSS RP2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP2N RP1 VDD RP2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP3 RP2 VSS RP3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP3N RP2 VDD RP3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP4 RP3 VSS RP4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP4N RP3 VDD RP4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP5 RP4 VSS RP5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP5N RP4 VDD RP5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP6 RP5 VSS VBPF VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRP6N RP5 VDD VBPF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XCP1 VBPF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7 pF to VDD so VBPF follows the supply
-XCP2 VBPF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCP3 VBPF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCP4 VBPF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRRC1 RC1 VSS VBNC VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ complementary MOS resistor; the cascode gate is filtered too because its bias noise reached the fold node
-XRRC1N RC1 VDD VBNC VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
-XRRC2 RC2 VSS RC1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC2N RC2 VDD RC1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC3 RC3 VSS RC2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC3N RC3 VDD RC2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC4 RC4 VSS RC3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC4N RC4 VDD RC3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC5 RC5 VSS RC4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC5N RC5 VDD RC4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC6 VBNCF VSS RC5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC6N VBNCF VDD RC5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XCNC VSS VBNCF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=10 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ 10000 um2, about 30 pF, so GAIN's swing does not kick the cascode gate
-XRRPC1 RPC1 VSS VBPC VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the PMOS cascode gate is filtered as well, its replica noise reached GAIN
-XRRPC1N RPC1 VDD VBPC VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
-XRRPC2 RPC2 VSS RPC1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC2N RPC2 VDD RPC1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC3 RPC3 VSS RPC2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC3N RPC3 VDD RPC2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC4 RPC4 VSS RPC3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC4N RPC4 VDD RPC3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC5 RPC5 VSS RPC4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC5N RPC5 VDD RPC4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC6 VBPCF VSS RPC5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRPC6N VBPCF VDD RPC5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XCPCN VSS VBPCF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=10 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ 10000 um2, about 30 pF, so GAIN's swing does not kick the cascode gate
+XCT1 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31 $ same units as Cf so the test gain tracks it
+XCT2 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XCT3 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XCT4 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
 .ends csa_core

@@ -9,7 +9,7 @@ XMF DF GAIN OUT OUT sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=1 nf=50 AD=145 AS=150.
 * A and AG are one net at the level above. They are separate ports so that a testbench can open the local loop there.
 XIB A VBBF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=120 L=2 nf=12 AD=17.4 AS=20.3 PD=123.5 PS=144.1 $ 0.3 mA, 24 times the bias unit
 XMS OUT AG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=40 AD=58 AS=60.9 PD=411.6 PS=432.2 $ sinks 10 mA at ss_hot with VDS near 0.8 V
-XRZ A AZ sky130_fd_pr__res_generic_po w=1 l=9 $ about 450 ohm, a zero near 50 MHz for the margin at the 0.8 V-low point
+XRZ A AZ sky130_fd_pr__res_generic_po w=1 l=4 $ about 200 ohm, a zero near 100 MHz for the margin at the 0.8 V-low point
 XCA1 AZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ local loop compensation, 7.4 pF
 XCA2 AZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCA3 AZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
