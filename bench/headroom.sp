@@ -58,8 +58,8 @@ foreach point 0 1
   let cascode_n = v(xdut.gain) - v(xdut.fold) - @m.xdut.xcore.xmcn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   let cascode_p = v(xdut.xcore.loadd) - v(xdut.gain) - @m.xdut.xcore.xmcp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let load = v(vdd) - v(xdut.xcore.loadd) - @m.xdut.xcore.xmla.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  let source = v(vdd) - v(xdut.xout.df) - @m.xdut.xout.xi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  let follower = v(xdut.xout.df) - v(out) - @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  let source = v(vdd) - v(xdut.df) - @m.xdut.xout.xi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let follower = v(xdut.df) - v(out) - @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   let shifter = v(vdd) - v(xdut.f) - @m.xdut.xshift.xps.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let worst = input
   foreach name sink cascode_n cascode_p load source follower shifter

@@ -9,8 +9,8 @@ loop: main loop gain by double injection at GAIN
 * follower's gate. Vprobe carries the voltage injection, Iprobe the current injection.
 Xcore VDD VSS IN OUT F GAINA FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
-Xshift VDD VSS F OUT csa_shift
-Xout VDD VSS GAINB OUT A A VBO VBC VBB csa_out
+Xshift VDD VSS F OUT DF csa_shift
+Xout VDD VSS GAINB OUT A A DF VBO VBC VBB csa_out
 Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
 Xtest VDD VSS TEST TEST_EN TPLATE csa_test
 Xwires VSS IN GAINB FOLD A OUT csa_wires

@@ -9,8 +9,8 @@ output_loop: local loop gain of the output stage by double injection at A
 * and the shunt's gate. Vprobe carries the voltage injection, Iprobe the current injection.
 Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
-Xshift VDD VSS F OUT csa_shift
-Xout VDD VSS GAIN OUT A AG VBO VBC VBB csa_out
+Xshift VDD VSS F OUT DF csa_shift
+Xout VDD VSS GAIN OUT A AG DF VBO VBC VBB csa_out
 Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
 Xtest VDD VSS TEST TEST_EN TPLATE csa_test
 Xwires VSS IN GAIN FOLD A OUT csa_wires

@@ -1,4 +1,4 @@
-.subckt csa_out VDD VSS GAIN OUT A AG VBO VBC VBB
+.subckt csa_out VDD VSS GAIN OUT A AG DF VBO VBC VBB
 
 * FOLLOWER AND CURRENT SOURCE
 XI1 DF VBOF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=1 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ 1.2 mA with about 0.3 V of VSD

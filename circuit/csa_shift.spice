@@ -1,4 +1,4 @@
-.subckt csa_shift VDD VSS F OUT
+.subckt csa_shift VDD VSS F OUT DF
 
 * SHIFT CURRENT
 XPD P P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 nf=4 AD=5.8 AS=8.7 PD=41.16 PS=61.74 $ its VSG subtracts from the shift, against the input device's
@@ -24,4 +24,10 @@ XS3 S2 S3 VSS sky130_fd_pr__res_high_po w=1 l=18.52
 XS4 S3 S4 VSS sky130_fd_pr__res_high_po w=1 l=18.52
 XS5 S4 S5 VSS sky130_fd_pr__res_high_po w=1 l=18.52
 XS6 S5 OUT VSS sky130_fd_pr__res_high_po w=1 l=18.52
+
+* START-UP AID
+* While the output is clipped high the follower takes all of I1 and its drain DF falls about
+* 1 V, which turns this device on and lifts F, so the DC loop charges IN through Mf faster.
+* In normal operation DF sits 0.3 to 0.45 V below VDD and the device is off.
+XPA F DF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 .ends csa_shift
