@@ -90,5 +90,34 @@ if $worst_low < $worst_quiescent
   let margin_v = $worst_low
 end
 echo "margin_v = $&margin_v"
+
+* SUPPLY AND TEMPERATURE
+* Quiescent OUT with the rail and VFB left where they are. The temperature step is taken
+* from -40 to 85 C at this corner's process and supply.
+alter ileak dc = 0
+let vdd_high = $vdd_supply + 0.05
+set vdd_high = "$&vdd_high"
+let vdd_low = $vdd_supply - 0.05
+set vdd_low = "$&vdd_low"
+alter vdd = $vdd_high
+op
+let out_high = v(out)
+set out_high = "$&out_high"
+alter vdd = $vdd_low
+op
+let out_low = v(out)
+set out_low = "$&out_low"
+alter vdd = $vdd_supply
+option temp=85
+op
+let out_hot = v(out)
+set out_hot = "$&out_hot"
+option temp=-40
+op
+let out_cold = v(out)
+let out_supply_v_per_v = ($out_high - $out_low)/0.1
+let out_temp_mv_per_c = ($out_hot - out_cold)/125*1000
+echo "out_supply_v_per_v = $&out_supply_v_per_v"
+echo "out_temp_mv_per_c = $&out_temp_mv_per_c"
 .endc
 .end

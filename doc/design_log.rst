@@ -1,9 +1,11 @@
 Design log
 ==========
 
-Each entry is a design failure met while bringing up the first cut of ``csa``. Unless said
-otherwise, the runs are plain ngspice runs of the project testbenches on the schematic, one
-corner at a time, with the kit models loaded as ``signoff sim`` loads them.
+Each entry is a design failure met while bringing up ``csa``, first the first cut and then
+the repair of its DC stack. Unless said otherwise, the runs are ``signoff sim
+signoff/csa.toml BENCH --corner CORNER`` or plain ngspice runs of the project testbenches on
+the schematic, one corner at a time, with the kit models loaded as ``signoff sim`` loads
+them.
 
 Charge gain off its centre
 --------------------------
@@ -141,7 +143,7 @@ Phase margin at 10 pF
 - Cause: the wide sink loaded the fold node, which pulled its pole toward the crossover.
 - Fix: the sink is 1280/2 (two devices of 640), and the MOS capacitor on GAIN is 0.19 pF.
 - Run: ``loop`` at every corner and detector: 54.5 degrees at ss_hot with 10 pF, 58.5 degrees
-  or more everywhere else. The row stays open at ss_hot.
+  or more everywhere else. The DC-stack repair closed the row (62.4 degrees or more).
 
 Full-scale error at the hot corners
 -----------------------------------
@@ -162,7 +164,8 @@ and the overshoot of the small-signal step, which is largest at ss_hot. The atte
 The circuit as it stands (0.19 pF on GAIN, sink 1280/2) meets the row at four corners and
 misses it at fs_hot with 1.86 %. Mf at L/W 500 with VFB 2.3 V below OUT did not move the
 figure, so the feedback device is not the cause. Runs: ``pulse`` at the five corners for each
-attempt, and ``signoff run signoff/csa.toml`` for the kept circuit.
+attempt, and ``signoff run signoff/csa.toml`` for the kept circuit. The DC-stack repair closed
+the row (0.18 % at fs_hot).
 
 Charge gain at the capacitor corners
 ------------------------------------
@@ -178,7 +181,102 @@ ENC at the hot corners
 1. Filters on every bias gate (2430 to 904 e- at tt).
 2. 40 pF on the fold-sink gate filter (the filter resistor's own noise at 160 kHz).
 
-At ss_hot and fs_hot the ENC is 1028 and 1052 e-. The input device gives about 620 e-, the
-three PMOS load devices about 290 e- each and the fold sink with its resistors about 420 e-.
-The load and the input device work at the overdrive that the GAIN headroom allows, so a
-further cut needs headroom that the hot corners do not have. Runs: ``noise`` at every corner.
+At ss_hot and fs_hot the ENC is 1028 and 1052 e-. A rerun of the first cut's ``noise`` at
+those two corners lists the input device at 625 and 621 e-, the three PMOS load devices at
+505 and 487 e- together, the sink's resistors at 472 and 485 e-, the sink devices at 271 and
+330 e-, the VBP filter's resistors at 118 and 131 e- and Mf at 122 and 128 e-. The load and
+the input device work at the overdrive that the GAIN headroom allows, so a further cut needs
+headroom that the hot corners do not have. Runs: ``noise`` at every corner. The DC-stack
+repair below closed this row.
+
+VFB below VSS
+-------------
+
+- Symptom: the first cut needed VFB 0.32 to 0.76 V below VSS, and the input device's 3.3 mS
+  left the ENC over 1000 e- at the hot corners and the full-scale error at 1.86 % at fs_hot.
+- Cause: OUT equalled IN through Mf, so one level had to give Mf its overdrive, leave the
+  PMOS load its headroom under GAIN and let OUT swing 0.8 V down. The input device was shrunk
+  to hold IN low.
+- Fix: ``csa_shift`` puts F, Mf's far end, at OUT + (VDD - VSG) 6/13 and the input device
+  grows to 6000/0.5. IN rises to 2.0 to 2.5 V while GAIN keeps its place.
+- Run: ``headroom`` and ``pulse`` at the five corners. VFB is 0.19 to 0.46 V.
+
+Main loop too fast after the input grew
+---------------------------------------
+
+- Symptom: 46 degrees of phase margin at 10 pF and tt, a crossover of 54 MHz, and a
+  full-scale error of 3.3 % with the follower's current moving 7.7 %.
+- Cause: six times the input transconductance with the first cut's 0.19 pF on GAIN. The
+  step settled in 6 ns, before node A of the output stage could follow, so the follower's
+  current sagged during the peak.
+- Fix: the MOS capacitor on GAIN went to 100/8 and then 130/8 (about 3.2 pF).
+- Run: ``loop`` and ``pulse`` at tt, then at every corner. Phase margin 62.4 degrees or more
+  at 10 pF, full-scale error under 0.2 %.
+
+Full-scale error at ss_hot after the repair
+-------------------------------------------
+
+- Symptom: 1.56 % at ss_hot, the other corners under 0.6 %.
+- Cause: the 100 fC step overshot by about 1 % at 33 pF, so its peak read the gain high, and
+  the NMOS cascode had 0.32 V at the 0.8 V-low point, where the resistor corner lifted the
+  fold node.
+- Fix: the sink's degeneration went from 400 to 267 ohm (units of 4.27 kohm, also in the
+  reference and the branch sinks of ``csa_bias``), the fold reference from eleven to nine
+  units, and the GAIN capacitor to 130/8.
+- Run: ``pulse`` at the five corners, 0.003 to 0.18 %.
+
+Local loop margin at the low point
+----------------------------------
+
+- Symptom: 40.5 to 45.8 degrees at the 0.8 V-low point at tt (limit 45 degrees).
+- Cause: OUT now sits 0.2 to 0.3 V lower, MS runs at a smaller VDS at the low point, and the
+  450 ohm series resistor on node A left too much loop gain at 370 to 600 MHz.
+- Fix: 200 ohm (``res_generic_po`` 1/4).
+- Run: ``output_loop`` at the five corners, 55 degrees or more.
+
+Decay and VFB margins
+---------------------
+
+- Symptom: with L/W 300 and VFB 1.10 V below OUT the small decay at ff_cold was 5.15 us
+  (limit 5 us) and VFB at ss_cold 0.135 V (limit 0.1 V).
+- Cause: Mf's overdrive spreads with the PMOS threshold, the mobility and the shift.
+- Fix: VFB 1.05 V below OUT and L/W 313. The decay runs from 5.7 us (ff_cold, 100 fC) to
+  18.4 us (ss_hot, full scale).
+- Run: ``pulse`` at the five corners.
+
+PMOS load at the edge of saturation
+-----------------------------------
+
+- Symptom: the PMOS load had 0.098 to 0.11 V beyond VDSAT at every corner in ``headroom``.
+- Cause: the cascode replica in ``csa_bias`` gave the load only about 0.33 V.
+- Fix: the replica went from W = 2 to 1.8, which gives the load about 0.36 V. The PMOS
+  cascode keeps 0.126 V at fs_hot.
+- Run: ``headroom`` at the five corners, 0.105 V or more.
+
+Slow start-up after the repair
+------------------------------
+
+- Symptom: 1.89 ms at ss_hot against the 2000 us row.
+- Cause: IN now settles about 2.3 V up, charged through Mf while the amplifier is clipped,
+  and OUT can rise only 0.12 V above the line's rail, so F leads IN by little at the end.
+- Fix: a 4/1 PMOS from VDD to F with its gate on the follower's drain, which falls by about
+  1 V only while the output is clipped high.
+- Run: ``startup`` at ss_hot, tt and ff_cold: 852, 650 and 453 us. The device passes 0.76 nA
+  at fs_hot in normal operation.
+
+Charge gain at the capacitor corners, attempts two and three
+------------------------------------------------------------
+
+2. After the DC-stack repair the gain was centred again with units of 11.31 um, so that the
+   cap-high corners miss by about as much as ff_cold: 0.940 mV/fC at tt, 0.829 at ss_hot,
+   0.832 at ss_cold and 1.072 at ff_cold, a spread of 1.293 to 1. Run: ``pulse`` at the
+   five corners.
+3. The edge term of the MIM corner was cut by drawing each capacitor as two units of
+   16.07 um instead of four of 11.31 um, the same area. The gain was 0.938 at tt, 0.832 at
+   ss_hot, 0.834 at ss_cold and 1.066 at ff_cold, a spread of 1.281 to 1. Run: ``pulse`` at
+   four corners on a copy of the netlist. It was not kept, because two units cannot form the
+   common-centroid array with Ctest and the gain still misses at both ends.
+
+The area term alone spreads 1/Cf by 1.115 / 0.89 = 1.253 to 1, so no unit size brings an
+untrimmed MIM feedback capacitor inside the 1.235 to 1 window. The row stays pending with
+0.829 to 1.072 mV/fC.

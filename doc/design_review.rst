@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults they could show. A second reading
-of the plan and the specification added three cases (15 to 17). The table keeps each case,
-what was done about it and the run that covers it. The runs are ``signoff run
-signoff/csa.toml`` on the schematic unless a row says otherwise.
+of the plan and the specification added three cases (15 to 17), a review of the first cut
+added 18 to 26, and a review of the repaired DC stack added 27 to 31. Each table keeps the
+case, what was done about it and the run that covers it. The runs are ``signoff run
+signoff/csa.toml`` unless a row says otherwise. Where a row describes the first cut, the fix
+column says what the macro has now.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +35,8 @@ signoff/csa.toml`` on the schematic unless a row says otherwise.
    * - 3
      - One VFB for every corner leaves Mf subthreshold at ss_cold and saturated at ff_cold.
      - serious
-     - VFB is driven 2.1 V below the quiescent OUT of each deck. Mf is L/W 400 so it keeps
-       about 1 V of overdrive.
+     - VFB is driven 1.05 V below the quiescent OUT of each deck. Mf is L/W 313 and sees
+       0.7 to 1.1 V of overdrive at its IN end.
      - own rows ``decay_small`` and ``decay_full``; ``startup`` and ``function`` rows
    * - 4
      - A single n-well for Mf on IN couples its channel into Cf.
@@ -46,7 +48,7 @@ signoff/csa.toml`` on the schematic unless a row says otherwise.
      - A local loop three times faster than the main crossover has no margin at the low point
        with 20 pF.
      - serious
-     - 7.4 pF on node A with a 450 ohm series resistor, sized at the low point.
+     - 7.4 pF on node A with a 200 ohm series resistor, sized at the low point.
      - ``output_loop`` row, both points, 0 to 20 pF of line
    * - 6
      - Main-loop margin near 46 degrees at 10 pF, ff_cold.
@@ -57,9 +59,10 @@ signoff/csa.toml`` on the schematic unless a row says otherwise.
    * - 7
      - GAIN headroom negative at fs_hot.
      - serious
-     - fs_hot is a corner. The input device is 450/3 and the follower 1000/1 to win headroom.
-       fs_hot is still the tightest corner for the PMOS side.
-     - every row at fs_hot
+     - fs_hot is a corner. The DC shift between OUT and Mf's far end keeps GAIN still while
+       IN moves with the PMOS corner. fs_hot is still the tightest corner for the PMOS
+       cascode (0.126 V beyond saturation).
+     - every row at fs_hot; own row ``stack_margin``
    * - 8
      - The reference's noise reaches the fold sink multiplied by the mirror ratio.
      - serious
@@ -107,9 +110,8 @@ signoff/csa.toml`` on the schematic unless a row says otherwise.
      - No row holds the 5 to 20 us decay, and Mf leaves triode on large pulses at ss_cold.
      - serious
      - Own rows ``decay_small`` (100 fC) and ``decay_full`` (full scale) at every corner. Mf
-       is L/W 400 and VFB sits 2.1 V below the quiescent OUT, which is below VSS at every
-       corner (about -0.3 to -0.7 V).
-     - own rows ``decay_small`` and ``decay_full``
+       is L/W 313 and VFB sits 1.05 V below the quiescent OUT, 0.19 to 0.46 V at the corners.
+     - own rows ``decay_small``, ``decay_full`` and ``vfb_level``
    * - 16
      - Charge gain, phase margin and rise time are judged on the schematic although the
        specification asks for them extracted.
@@ -124,3 +126,147 @@ signoff/csa.toml`` on the schematic unless a row says otherwise.
      - serious
      - ``pulse.rise_ns`` is the slower of the 100 fC and the full-scale rise.
      - ``rise_time`` row
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design is read at a review, with checks run on cases that no
+testbench of the project covered at the time. The macro it describes had a 450/3 input
+device, OUT equal to IN and VFB below VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 18
+     - VFB had to sit 0.32 to 0.76 V below VSS (sf, -40 C, 3.15 V gave -0.755 V), which no
+       single-supply board gives and a standard pad does not hold. With VFB at 0 V the decay
+       took 31 to 98 us.
+     - serious
+     - DC shift between OUT and Mf's far end, so IN sits 0.8 to 1.06 V above OUT and the
+       input device can be 6000/0.5. VFB is 0.19 to 0.46 V at the corners and 0.17 to
+       0.63 V at the crossings.
+     - own row ``vfb_level``; ``make crossings``
+   * - 19
+     - Core nonlinearity at fs_hot: 29 dB of loop gain at 10 kHz, 0.35 % endpoint INL over
+       nine charges. A model with only the output stage's nonlinearity would read near zero.
+     - serious
+     - The loop gain at 10 kHz and fs_hot is now 40 to 44 dB. A transistor linearity
+       testbench measures eleven charges with its own row. The model and its rows are not
+       built yet.
+     - own row ``inl_transistor``; ``inl`` and ``model_agreement`` pending
+   * - 20
+     - ENC at the hot crossings with low passives reached 1080 and 1093 e-, with the fold-sink
+       resistors at 472 e- and the bias-filter resistors at up to 216 e-.
+     - serious
+     - The input device now runs at 17.6 to 24.3 mS, which divides every current noise at
+       the fold node by six. The ENC is 305 to 400 e- at the corners and 309 to 411 e- at the
+       crossings, kit as shipped.
+     - ``enc`` row; ``make crossings``
+   * - 21
+     - The line's rail had to stay within about 0.05 V below the die's own quiescent OUT, and
+       OUT followed VDD at 0.96 V/V.
+     - serious
+     - OUT now follows VDD at 0.6 V/V. ``make rail`` sweeps the rail from 0.1 V below to 0.2 V
+       above the quiescent OUT at every corner and records where the full-scale step holds
+       within 1 %. The README states the tolerance.
+     - ``make rail``, recorded in the README
+   * - 22
+     - The 100 fC step overshot by 12.8 % at ss_hot with a 10 pF detector.
+     - minor
+     - Phase margin at 10 pF is now 62.4 degrees or more at every corner. At ss_hot with
+       10 pF the step peaks about 3 % above its settled value, and at 33 pF it does not
+       overshoot, so the gain read at the peak is the settled gain there.
+     - ``phase_margin`` row
+   * - 23
+     - A 0.3 V supply step moved OUT by 287 mV and held the amplifier clipped for about
+       200 us.
+     - minor
+     - Inherent to an input device referred to VDD. The DC sensitivity is now 0.6 V/V and the
+       README states it with the PSRR.
+     - ``psrr`` stretch row; ``headroom`` prints the supply sensitivity
+   * - 24
+     - The TEST_EN inverter drives about 0.48 pF of switch gates, 25 times its comment.
+     - minor
+     - Comment corrected: about 0.5 pF, 2 to 3.5 ns edges, which is harmless because the test
+       waits out the enable spikes.
+     - ``test_mode`` row
+   * - 25
+     - The design log's noise breakdown at the hot corners left out the bias-filter resistors
+       and understated the fold sink.
+     - minor
+     - Corrected from a rerun of the first cut's ``noise`` testbench.
+     - none needed
+   * - 26
+     - The kit's MOS thermal noise reads low in ngspice (0.82 to 0.86 of Nyquist at
+       VDS = 0), so the ENC from ``noise`` is optimistic.
+     - serious
+     - ``enc_restored`` copies the g5v0d10v5 cards with version 4.8, checks Nyquist on one
+       NMOS and one PMOS within 2 %, and runs the noise testbench again. The datasheet
+       quotes the larger of the two figures.
+     - own row ``enc_restored``
+
+Review of the repaired DC stack
+-------------------------------
+
+One reviewer who had no part in the repair read only the specification and the revised plan
+(``doc/architecture.rst`` as it stood before the start-up aid), worked the corners and
+crossings by hand and with one-device runs of the kit, and reported five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 27
+     - The shifter's current is set by VDD and a resistor, not mirrored from IBIAS, and adds
+       39 to 59 uA to the 0.2 mA of bias.
+     - serious
+     - Kept, and stated in the plan as an addition to the bias budget. A current from IBIAS
+       would make the shift follow the resistor corner (about +-0.14 V) and drop VFB to
+       about 0.04 V at sf, -40 C, 3.15 V with high resistors. The macro draws 10.3 mW at tt.
+     - ``power`` row
+   * - 28
+     - The decay holds only if VFB follows OUT over temperature and supply. VFB held at its
+       tt value gives about 23 us after a full-scale step at sf, -40 C, 3.15 V, cap high.
+     - minor
+     - The board derives VFB from the line's rail, which it holds at the quiescent OUT, and
+       the plan and README say that VFB must follow it. Every testbench sets VFB this way at
+       its own corner.
+     - own rows ``decay_small`` and ``decay_full``
+   * - 29
+     - Start-up took up to 1.89 ms at ss_hot against 2000 us, and about 2.17 ms with the
+       rail 42 mV below OUT.
+     - minor
+     - Start-up aid: a 4/1 PMOS with its gate on the follower's drain feeds F while the
+       output is clipped high. ``startup`` gives 0.45 to 0.85 ms at the corners, and 0.84 ms
+       at ss_hot with the rail 75 mV below OUT (one run of the start-up testbench with the
+       rail's end level changed).
+     - ``startup`` row
+   * - 30
+     - The PSRR stretch row misses by about 70 dB. Above the decay corner IN follows VDD and
+       OUT follows with a gain of about Ctot / Cf.
+     - minor
+     - None, inherent to an input device referred to VDD. Stated in the plan and the README.
+     - ``psrr`` stretch row
+   * - 31
+     - The port table covered only the locked corners. At fs, 85 C, 3.45 V IN reaches about
+       2.73 V, OUT 1.67 V and VFB 0.62 V.
+     - minor
+     - The plan's port levels now cover the crossings, with fs at 85 C and 3.45 V added to
+       the crossing sweep (IN 2.74 V, OUT 1.68 V, VFB 0.63 V).
+     - ``make crossings``
+
+The reviewer checked and found sound the input device's levels, the gain window's analysis,
+the test-mode ratio, the VFB floor, MS at the low point, the load and cascode headroom, the
+NMOS capacitor on GAIN, the fold pole and the noise budget (about 485 e- at fs_hot with all
+MOS thermal noise restored). The main and local loop margins were not checked by hand.
