@@ -3,12 +3,12 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/csa.toml
 PULSE   := build/signoff/csa.sim.pulse/spec/pulse/tt
 
-.PHONY: all pulse plot doc-plots crossings rail test enc-test inl-test signoff clean
+.PHONY: all pulse plot doc-plots crossings rail test enc-test inl-test merge-test signoff clean layout extract layout-png
 
 all: pulse plot
 
 # MAIN JOB
-pulse:
+pulse: extract
 	$(SIGNOFF) sim $(CONFIG) pulse --corner tt
 
 # The deck leaves both steps as text in its run folder; gnuplot draws them.
@@ -32,8 +32,34 @@ crossings:
 rail:
 	$(SIGNOFF) sim sweeps/rail.toml rail -j 4 --out build/rail
 
+# LAYOUT
+# The script writes the GDS last, so a run that stops early leaves none behind.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/csa_core.gds
+
+layout:
+	rm -f $(LAYOUT) build/layout/mim_unit.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl </dev/null
+	test -s $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_unit.tcl </dev/null
+	test -s build/layout/mim_unit.spice
+
+# The testbenches run Magic's extraction of the core with two changes. Parallel fingers are
+# merged, which keeps every device and runs about six times faster. The 12 fF that Magic puts
+# between the plates of a lone MIM unit, on top of the kit's model, is taken off each unit's
+# wiring term, so Cf and Ctest keep the kit's value and only real wiring stays.
+EXTRACTED := build/extracted/csa_core_sim.spice
+
+extract: layout
+	$(SIGNOFF) extract signoff/csa_core.toml -D core_netlist= csa_core
+	tclsh tools/merge_fingers.tcl build/extracted/csa_core.spice build/extracted/csa_core_merged.spice
+	tclsh tools/deembed_mim.tcl build/extracted/csa_core_merged.spice build/layout/mim_unit.spice $(EXTRACTED)
+
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT) -rd png=doc/csa_core_layout.png
+
 # TESTS
-test: enc-test inl-test signoff
+test: enc-test inl-test merge-test signoff
 
 enc-test:
 	tclsh tests/enc.test
@@ -41,7 +67,12 @@ enc-test:
 inl-test:
 	tclsh tests/inl.test
 
-signoff:
+merge-test:
+	tclsh tests/merge.test
+	tclsh tests/deembed.test
+
+signoff: extract
+	$(SIGNOFF) run signoff/csa_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

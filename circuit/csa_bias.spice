@@ -2,17 +2,17 @@
 
 * REFERENCE
 XMREF IBIAS IBIAS SREF VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=2 nf=4 AD=11.6 AS=17.4 PD=81.16 PS=121.7 $ one fold-sink unit at 100 uA
-XRREF SREF VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35 $ same 4.27 kohm unit as the fold sink
+XRREF SREF VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21 $ same 4.4 kohm unit as the fold sink
 
 * BRANCH SINKS
 XN1 VBP IBIAS S1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ eighth unit, 12.5 uA
-XR1 S1 VSS VSS sky130_fd_pr__res_high_po w=1 l=98.8 $ eight units in length, 34 kohm
+XR1 S1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ eight units of resistance, 35 kohm
 XN2 VBPC IBIAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ eighth unit, 12.5 uA
-XR2 S2 VSS VSS sky130_fd_pr__res_high_po w=1 l=98.8 $ eight units in length, 34 kohm
+XR2 S2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ eight units of resistance, 35 kohm
 XN3 VBO IBIAS S3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ eighth unit, 12.5 uA
-XR3 S3 VSS VSS sky130_fd_pr__res_high_po w=1 l=98.8 $ eight units in length, 34 kohm
+XR3 S3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ eight units of resistance, 35 kohm
 XN4 VBC IBIAS S4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ eighth unit, 12.5 uA
-XR4 S4 VSS VSS sky130_fd_pr__res_high_po w=1 l=98.8 $ eight units in length, 34 kohm
+XR4 S4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ eight units of resistance, 35 kohm
 
 * PMOS LOAD AND CASCODE GATES
 XPL VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=93.75 L=8 nf=6 AD=13.59 AS=18.12 PD=95.49 PS=127.3 $ 1/32 of the core load

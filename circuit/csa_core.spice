@@ -9,22 +9,22 @@ XM1E FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=1
 XM1F FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 XMSINK FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9 $ first half of 16 fold-sink units, 100 uA each
 XMSINKB FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9
-XRS1 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35 $ 4.27 kohm units, 267 ohm in all, so the sink leaves the cascode room at ss_hot
-XRS2 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS3 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS4 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS5 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS6 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS7 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS8 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS9 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS10 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS11 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS12 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS13 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS14 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS15 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
-XRS16 SRC VSS VSS sky130_fd_pr__res_high_po w=1 l=12.35
+XRS1 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21 $ 4.27 kohm units, 267 ohm in all, so the sink leaves the cascode room at ss_hot
+XRS2 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS3 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS4 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS5 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS6 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS7 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS8 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS9 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS10 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS11 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS12 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS13 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS14 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS15 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
+XRS16 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
 XMCN GAIN VBNCF FOLD VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=2 nf=20 AD=58 AS=63.8 PD=405.8 PS=446.4 $ L 2 for output resistance at the 0.8 V-low point
 
 * CASCODE LOAD
