@@ -23,13 +23,13 @@ doc-plots: plot
 
 # SWEEPS
 # Outside CI. Their figures are recorded in doc/crossings.rst and README.md.
-crossings:
+crossings: extract
 	$(SIGNOFF) sim sweeps/crossings.toml pulse noise headroom -j 4 --out build/crossings/main
 	$(SIGNOFF) sim sweeps/crossings.toml loop --at cdet=10p,20p,33p -j 4 --out build/crossings/loop
 	$(SIGNOFF) sim sweeps/crossings.toml output_loop --at cline=0p,10p,20p -j 4 --out build/crossings/output_loop
 	$(SIGNOFF) sim sweeps/crossings.toml test_mode --samples 0 -j 4 --out build/crossings/test_mode
 
-rail:
+rail: extract
 	$(SIGNOFF) sim sweeps/rail.toml rail -j 4 --out build/rail
 
 # LAYOUT

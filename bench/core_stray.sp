@@ -1,6 +1,6 @@
 core_stray: stray capacitance from IN to TPLATE against Ctest, core alone
 Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
-.param ctest_w=11.31 ctest_l=11.31 $ must equal the Ctest units in csa_core
+.param ctest_w=11.26 ctest_l=11.26 $ must equal the Ctest units in csa_core
 .option num_threads=1
 
 * PORTS AT THEIR QUIESCENT LEVELS

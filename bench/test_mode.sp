@@ -4,7 +4,7 @@ test_mode: test-pulse gain against direct charge gain
 .include $ROOT/bench/fixture.inc
 Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 .param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
-.param ctest_w=11.31 ctest_l=11.31 $ must equal the Ctest units in csa_core
+.param ctest_w=11.26 ctest_l=11.26 $ must equal the Ctest units in csa_core
 .option num_threads=1 reltol=1e-4
 .save v(out) v(vdd) v(rail) v(vfb)
 

@@ -9,7 +9,7 @@ XM1E FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=1
 XM1F FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 XMSINK FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9 $ first half of 16 fold-sink units, 100 uA each
 XMSINKB FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9
-XRS1 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21 $ 4.27 kohm units, 267 ohm in all, so the sink leaves the cascode room at ss_hot
+XRS1 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21 $ 4.4 kohm units, 274 ohm in all, so the sink leaves the cascode room at ss_hot
 XRS2 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
 XRS3 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
 XRS4 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
@@ -37,10 +37,10 @@ XMLC LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=
 XMCC VSS GAIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=130 L=8 nf=13 AD=18.85 AS=21.75 PD=133.3 PS=153.9 $ about 3.2 pF
 
 * FEEDBACK
-XCF1 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
-XCF2 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
-XCF3 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
-XCF4 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XCF1 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.26 l=11.26 $ four units of 1.04 pF in all centre the extracted gain between the capacitor corners
+XCF2 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.26 l=11.26
+XCF3 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.26 l=11.26
+XCF4 IN OUT sky130_fd_pr__cap_mim_m3_1 w=11.26 l=11.26
 XMF1 F1 VFB IN IN sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ nine segments, L/W 313 in all
 XMF2 F2 VFB F1 F1 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ own n-well on its IN-side terminal
 XMF3 F3 VFB F2 F2 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -52,8 +52,8 @@ XMF8 F8 VFB F7 F7 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218
 XMF9 F VFB F8 F8 sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14.6 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * TEST INJECTION
-XCT1 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31 $ same units as Cf so the test gain tracks it
-XCT2 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
-XCT3 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
-XCT4 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XCT1 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.26 l=11.26 $ same units as Cf so the test gain tracks it
+XCT2 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.26 l=11.26
+XCT3 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.26 l=11.26
+XCT4 IN TPLATE sky130_fd_pr__cap_mim_m3_1 w=11.26 l=11.26
 .ends csa_core

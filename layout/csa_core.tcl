@@ -7,7 +7,7 @@ set load_pmos    {w 20 l 8 nf 25}      ;# six of these, 3000/8
 set comp_nmos    {w 26 l 8 nf 5}       ;# 130/8
 set sink_res     {l 8.21 nx 16}        ;# res_high_po 0.69 wide
 set feedback     {w 0.42 l 14.6}       ;# one of nine series segments
-set mim          {w 11.31 l 11.31}
+set mim          {w 11.26 l 11.26}
 
 set out_dir build/layout
 file mkdir $out_dir

@@ -3,10 +3,13 @@
 # with capacitance. Magic reports about 12 fF between the plates of such a lone unit on top of
 # the device, which the kit's MIM model already holds, so the testbenches measure this unit to
 # tell that term apart from the core's wiring.
-set mim {w 11.31 l 11.31}
+set mim {w 11.26 l 11.26}
 set out_dir build/layout
 file mkdir $out_dir
 cd $out_dir
+
+# A cell left by an earlier run would be loaded instead of drawn.
+file delete -force mim_unit.mag mim_unit.ext mim_unit.spice mim_unit.raw.spice
 drc off
 load mim_unit
 units internal
