@@ -73,6 +73,7 @@ merge-test:
 
 signoff: extract
 	$(SIGNOFF) run signoff/csa_core.toml
+	$(SIGNOFF) run signoff/csa_crossing.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

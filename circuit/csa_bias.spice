@@ -17,7 +17,7 @@ XR4 S4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ eight units of resistan
 * PMOS LOAD AND CASCODE GATES
 XPL VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=93.75 L=8 nf=6 AD=13.59 AS=18.12 PD=95.49 PS=127.3 $ 1/32 of the core load
 XPLT X2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=187.5 L=8 nf=12 AD=27.19 AS=31.72 PD=191 PS=222.8 $ twice the density needed, so it sits in triode
-XPCR VBPC VBPC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.8 L=1 AD=0.522 AS=0.522 PD=4.18 PS=4.18 $ about seven times the cascode density, so the load gets about 0.36 V
+XPCR VBPC VBPC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.65 L=1 AD=0.4785 AS=0.4785 PD=3.88 PS=3.88 $ under 1.8 um, where the next model bin steps VSG; shares the top headroom between the load at ff_cold and the cascode at fs_hot
 
 * OUTPUT STAGE GATES
 XPO VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8.8 L=1 AD=2.552 AS=2.552 PD=18.18 PS=18.18 $ 1/96 of I1, less 15 % for its larger VSD

@@ -264,19 +264,61 @@ Slow start-up after the repair
 - Run: ``startup`` at ss_hot, tt and ff_cold: 852, 650 and 453 us. The device passes 0.76 nA
   at fs_hot in normal operation.
 
+Extracted core eight times slower
+---------------------------------
+
+- Symptom: ``pulse`` at tt took 3 min 52 s with the extracted core against 30 s on the
+  schematic, which would have put the mismatch rows far over the CI budget.
+- Cause: Magic extracts every 20 um finger as a device of its own, 613 MOS instances in all.
+- Fix: ``tools/merge_fingers.tcl`` merges fingers of one gate, body, size and drain-source
+  pair into instances of up to 1000 um with nf, W and the junction terms summed. Every wiring
+  capacitance is kept. Tests in ``tests/merge.test``.
+- Run: ``pulse`` at tt on both netlists gave the same figures to five digits (0.89331 mV/fC
+  before the MIM term below was taken off) in 38 s.
+
+MIM plate term in the extraction
+--------------------------------
+
+- Symptom: on the extracted core the stray from IN to TPLATE read 4.25 to 5.51 % of Ctest
+  (limit 0.5 %), the test-mode error 4.81 % at tt (limit 2 %) and the charge gain 0.893 mV/fC
+  against 0.940 on the schematic.
+- Cause: Magic with the kit's technology file puts 11.98 fF between the plates of every
+  cap_mim_m3_1 unit of 11.31 um, on top of the kit's device, whose model already holds the
+  plate's edge. A lone unit drawn by the kit's generator, with no wiring at all, extracts with
+  it. Four Ctest units give 47.9 fF of the 50.7 fF from IN to TPLATE, and the rest (2.7 fF,
+  0.26 %) is wiring. A narrower top contact still left at least 0.7 %.
+- Fix: ``layout/mim_unit.tcl`` extracts a lone unit of the core's size in every build, and
+  ``tools/deembed_mim.tcl`` takes its plate term off the wiring between the plates of every
+  unit of the core, and refuses a unit of another size or less wiring than the lone units
+  carry. Tests in ``tests/deembed.test``. The macro's configuration and the core's own use
+  this netlist, and signoff's DRC, LVS and pex still read the layout as drawn.
+- Run: ``signoff run signoff/csa_core.toml``: stray 0.23 to 0.30 %. ``test_mode`` at tt on the
+  macro: 0.26 %.
+
+Stale reference unit
+--------------------
+
+- Symptom: after the unit size moved from 11.31 to 11.26 um, ``make extract`` stopped with
+  "MIM of another size than the reference".
+- Cause: ``layout/mim_unit.tcl`` loaded the cell left in ``build/layout`` by the last run
+  instead of drawing a new one.
+- Fix: the script deletes its old cell and netlists before it draws.
+- Run: ``make extract``.
+
 Charge gain at the capacitor corners, attempts two and three
 ------------------------------------------------------------
 
-2. After the DC-stack repair the gain was centred again with units of 11.31 um, so that the
-   cap-high corners miss by about as much as ff_cold: 0.940 mV/fC at tt, 0.829 at ss_hot,
-   0.832 at ss_cold and 1.072 at ff_cold, a spread of 1.293 to 1. Run: ``pulse`` at the
-   five corners.
+2. After the DC-stack repair the gain was centred again on the extracted core, so that the
+   cap-high corners miss by about as much as ff_cold. Units of 11.26 um give 0.941 mV/fC at
+   tt, 0.831 at ss_hot, 0.834 at ss_cold and 1.073 at ff_cold, a spread of 1.291 to 1. Run:
+   ``pulse`` at the four corners on the extracted core. On the schematic, units of 11.31 um
+   had given 0.940, 0.829, 0.832 and 1.072.
 3. The edge term of the MIM corner was cut by drawing each capacitor as two units of
    16.07 um instead of four of 11.31 um, the same area. The gain was 0.938 at tt, 0.832 at
    ss_hot, 0.834 at ss_cold and 1.066 at ff_cold, a spread of 1.281 to 1. Run: ``pulse`` at
-   four corners on a copy of the netlist. It was not kept, because two units cannot form the
+   four corners on a copy of the schematic. It was not kept, because two units cannot form the
    common-centroid array with Ctest and the gain still misses at both ends.
 
 The area term alone spreads 1/Cf by 1.115 / 0.89 = 1.253 to 1, so no unit size brings an
 untrimmed MIM feedback capacitor inside the 1.235 to 1 window. The row stays pending with
-0.829 to 1.072 mV/fC.
+0.831 to 1.073 mV/fC.

@@ -41,8 +41,8 @@ column says what the macro has now.
    * - 4
      - A single n-well for Mf on IN couples its channel into Cf.
      - serious
-     - Nine segments, each in its own well on its IN-side terminal, narrowest width. The
-       layout and the distributed model are not built yet.
+     - Nine segments, each in its own n-well on its IN-side terminal in the drawn core,
+       narrowest width. The distributed model is not built yet.
      - ``charge_gain`` row; ``model_agreement`` is pending
    * - 5
      - A local loop three times faster than the main crossover has no margin at the low point
@@ -98,9 +98,11 @@ column says what the macro has now.
      - Centring left out the ballistic deficit, and stray capacitance from IN to TPLATE adds
        to Ctest.
      - minor
-     - The gain is centred by MIM area on the simulated peak, which includes the deficit. The
-       stray limit (0.5 % of Ctest) belongs to the layout, which is not drawn yet.
-     - ``charge_gain`` and ``test_gain_match`` rows
+     - The gain is centred by MIM area on the simulated peak of the extracted core, which
+       includes the deficit. The drawn core keeps the wiring from IN to TPLATE at 0.23 to
+       0.30 % of Ctest.
+     - ``charge_gain`` and ``test_gain_match`` rows; row ``stray`` of
+       ``signoff/csa_core.toml``
    * - 14
      - Slips in the plan's figures.
      - minor
@@ -116,10 +118,9 @@ column says what the macro has now.
      - Charge gain, phase margin and rise time are judged on the schematic although the
        specification asks for them extracted.
      - serious
-     - Not built yet. When the core is drawn, these three testbenches must run on the whole
-       macro with the extracted core in place, with its estimated wire loads removed. Listed
-       in ``signoff/pending``.
-     - pending
+     - The core is drawn in Magic, and every row of ``signoff/csa.toml`` runs on the whole
+       macro with the extracted core in place and its estimated wire loads removed.
+     - every row of ``signoff/csa.toml``
    * - 17
      - The rise-time row reads the 100 fC step only, while the output stage slews on a
        full-scale step.
