@@ -305,6 +305,18 @@ Stale reference unit
 - Fix: the script deletes its old cell and netlists before it draws.
 - Run: ``make extract``.
 
+Saturation margin at a crossing
+-------------------------------
+
+- Symptom: ``make crossings`` gave 0.099 V of saturation margin on the PMOS load at ff,
+  -40 C, 3.45 V with high passives, against the project's own 0.1 V.
+- Cause: the PMOS cascode replica at W = 1.8 um gave the load about 0.36 V. A try at 1.75 um
+  moved the margins the wrong way, because 1.8 um is the edge of a model bin and the replica's
+  VSG steps there.
+- Fix: the replica is 1.65/1, which shares the top headroom between the load at ff_cold and
+  the cascode at fs_hot. The crossing is kept as a row in ``signoff/csa_crossing.toml``.
+- Run: ``headroom`` at the five corners and the six crossings, 0.115 V or more.
+
 Charge gain at the capacitor corners, attempts two and three
 ------------------------------------------------------------
 

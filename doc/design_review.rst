@@ -61,7 +61,7 @@ column says what the macro has now.
      - serious
      - fs_hot is a corner. The DC shift between OUT and Mf's far end keeps GAIN still while
        IN moves with the PMOS corner. fs_hot is still the tightest corner for the PMOS
-       cascode (0.126 V beyond saturation).
+       cascode (0.130 V beyond saturation on the extracted core).
      - every row at fs_hot; own row ``stack_margin``
    * - 8
      - The reference's noise reaches the fold sink multiplied by the mirror ratio.
@@ -157,8 +157,9 @@ device, OUT equal to IN and VFB below VSS.
      - Core nonlinearity at fs_hot: 29 dB of loop gain at 10 kHz, 0.35 % endpoint INL over
        nine charges. A model with only the output stage's nonlinearity would read near zero.
      - serious
-     - The loop gain at 10 kHz and fs_hot is now 40 to 44 dB. A transistor linearity
-       testbench measures eleven charges with its own row. The model and its rows are not
+     - The loop gain at 10 kHz is now 38 dB or more at every corner with 33 pF. A
+       transistor linearity testbench measures eleven charges with its own row (0.065 % at
+       worst). The model and its rows are not
        built yet.
      - own row ``inl_transistor``; ``inl`` and ``model_agreement`` pending
    * - 20
@@ -166,8 +167,8 @@ device, OUT equal to IN and VFB below VSS.
        resistors at 472 e- and the bias-filter resistors at up to 216 e-.
      - serious
      - The input device now runs at 17.6 to 24.3 mS, which divides every current noise at
-       the fold node by six. The ENC is 305 to 400 e- at the corners and 309 to 411 e- at the
-       crossings, kit as shipped.
+       the fold node by six. The ENC is 310 to 406 e- at the corners and 314 to 416 e- at the
+       crossings, kit as shipped, on the extracted core.
      - ``enc`` row; ``make crossings``
    * - 21
      - The line's rail had to stay within about 0.05 V below the die's own quiescent OUT, and
@@ -180,7 +181,7 @@ device, OUT equal to IN and VFB below VSS.
    * - 22
      - The 100 fC step overshot by 12.8 % at ss_hot with a 10 pF detector.
      - minor
-     - Phase margin at 10 pF is now 62.4 degrees or more at every corner. At ss_hot with
+     - Phase margin at 10 pF is now 61.3 degrees or more at every corner. At ss_hot with
        10 pF the step peaks about 3 % above its settled value, and at 33 pF it does not
        overshoot, so the gain read at the peak is the settled gain there.
      - ``phase_margin`` row
@@ -234,7 +235,7 @@ crossings by hand and with one-device runs of the kit, and reported five faults.
      - serious
      - Kept, and stated in the plan as an addition to the bias budget. A current from IBIAS
        would make the shift follow the resistor corner (about +-0.14 V) and drop VFB to
-       about 0.04 V at sf, -40 C, 3.15 V with high resistors. The macro draws 10.3 mW at tt.
+       about 0.04 V at sf, -40 C, 3.15 V with high resistors. The macro draws 9.97 mW at tt.
      - ``power`` row
    * - 28
      - The decay holds only if VFB follows OUT over temperature and supply. VFB held at its
@@ -249,7 +250,7 @@ crossings by hand and with one-device runs of the kit, and reported five faults.
        rail 42 mV below OUT.
      - minor
      - Start-up aid: a 4/1 PMOS with its gate on the follower's drain feeds F while the
-       output is clipped high. ``startup`` gives 0.45 to 0.85 ms at the corners, and 0.84 ms
+       output is clipped high. ``startup`` gives 0.46 to 0.86 ms at the corners, and 0.84 ms
        at ss_hot with the rail 75 mV below OUT (one run of the start-up testbench with the
        rail's end level changed).
      - ``startup`` row
