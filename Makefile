@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/csa.toml
 PULSE   := build/signoff/csa.sim.pulse/spec/pulse/tt
 
-.PHONY: all pulse plot doc-plots crossings rail test enc-test inl-test merge-test signoff clean layout extract layout-png
+.PHONY: all pulse plot doc-plots crossings rail test enc-test inl-test netlist-test signoff clean layout extract layout-png
 
 all: pulse plot
 
@@ -59,7 +59,7 @@ layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT) -rd png=doc/csa_core_layout.png
 
 # TESTS
-test: enc-test inl-test merge-test signoff
+test: enc-test inl-test netlist-test signoff
 
 enc-test:
 	tclsh tests/enc.test
@@ -67,7 +67,7 @@ enc-test:
 inl-test:
 	tclsh tests/inl.test
 
-merge-test:
+netlist-test:
 	tclsh tests/merge.test
 	tclsh tests/deembed.test
 

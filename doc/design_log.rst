@@ -305,6 +305,18 @@ Stale reference unit
 - Fix: the script deletes its old cell and netlists before it draws.
 - Run: ``make extract``.
 
+Planted shift fault out of date
+-------------------------------
+
+- Symptom: the first ``.ci/run`` in a fresh clone ended in SIGNOFF FAIL on ``faults``: the
+  patch of ``shift_unit_missing`` no longer applied.
+- Cause: the patch was written before the start-up aid was added to ``csa_shift``, so its
+  context lines had moved.
+- Fix: the patch was made again against the current shifter. Applied to a copy, it still
+  drives ``stack_margin`` to -0.026 V at fs_hot.
+- Run: ``signoff sim signoff/csa.toml headroom --corner fs_hot`` on a patched copy, then
+  ``.ci/run`` in a fresh clone.
+
 Saturation margin at a crossing
 -------------------------------
 
