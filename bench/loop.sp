@@ -35,6 +35,7 @@ let ti = i(vprobe)/(1 - i(vprobe))
 let loopgain = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
+wrdata loop_gain.txt gain_db phase_deg
 meas ac crossover when gain_db=0 fall=1
 meas ac phase_x find phase_deg at=crossover
 meas ac gain_10k find gain_db at=10k

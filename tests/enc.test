@@ -20,8 +20,8 @@ proc near {value expected tolerance} {
 }
 
 # Copies one noise case and one step case into a fresh run folder and runs the
-# script on it. Returns the exit code and everything it printed.
-proc run_enc {noise step} {
+# script on it, after any options. Returns the exit code and everything it printed.
+proc run_enc {noise step args} {
     set folder [makeDirectory enc_run]
     if {$noise ne ""} {
         file copy [case $noise] [file join $folder noise_density.txt]
@@ -30,7 +30,7 @@ proc run_enc {noise step} {
         file copy [case $step] [file join $folder charge_step.txt]
     }
     set code 0
-    if {[catch {exec [info nameofexecutable] $::script $folder 2>@1} output options]} {
+    if {[catch {exec [info nameofexecutable] $::script {*}$args $folder 2>@1} output options]} {
         set status [dict get $options -errorcode]
         set code [expr {[lindex $status 0] eq "CHILDSTATUS" ? [lindex $status 2] : -1}]
     }
@@ -85,6 +85,29 @@ test peak-large-first {the larger of two opposite peaks is taken when it comes f
     near $peak [expr {3 * $step / exp(1)}] 1e-4
 } -result 1
 
+test white-shaping {white density S gives S/(8 tau) at 0.25 and 4 us} -body {
+    set table [enc::read_table [case enc_noise_white.txt]]
+    lmap shaping {0.25e-6 4e-6} {
+        set variance [enc::shaped_variance [enc::column $table frequency] [enc::column $table onoise_spectrum] $shaping]
+        near $variance [expr {$white / (8 * $shaping)}] 1e-3
+    }
+} -result {1 1}
+
+test flicker-shaping {K/f density gives K/2 at 4 us as well} -body {
+    set table [enc::read_table [case enc_noise_flicker.txt]]
+    set variance [enc::shaped_variance [enc::column $table frequency] [enc::column $table onoise_spectrum] 4e-6]
+    near $variance 0.5e-12 1e-3
+} -result 1
+
+test step-shaping {a step gives a shaped peak of A/e at 4 us as well} -body {
+    lassign [enc::signal_peak [case enc_step_falling.txt] 4e-6] peak
+    near $peak [expr {$step / exp(1)}] 1e-4
+} -result 1
+
+test default-shaping {the default time constant is left at 1 us} -body {
+    set enc::tau
+} -result 1e-6
+
 # WHOLE SCRIPT
 test enc-white {white noise over a 1 mV/fC step gives the exact ENC and its split} -body {
     lassign [run_enc enc_noise_white.txt enc_step_falling.txt] code output
@@ -120,6 +143,31 @@ test enc-environment {the run folder can come from SIGNOFF_DIR} -body {
     removeDirectory enc_env
 } -result 1
 
+test shaping-white {white noise gives an ENC that falls as 1/sqrt(tau)} -body {
+    lassign [run_enc enc_noise_white.txt enc_step_falling.txt -shaping 0.25e-6,1e-6,4e-6] code output
+    set lines [split $output \n]
+    set result [list $code [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] shaping {0.25 1 4} {
+        lassign $line printed enc
+        lappend result [expr {$printed == $shaping}] [near $enc [expr {$enc_white / sqrt($shaping)}] 1e-3]
+    }
+    set result
+} -result {0 {shaping_us enc_e} 1 1 1 1 1 1}
+
+test shaping-report {the 1 us row repeats the reported enc_e} -body {
+    lassign [run_enc enc_noise_white.txt enc_step_falling.txt] code_report report
+    lassign [run_enc enc_noise_white.txt enc_step_falling.txt -shaping 1e-6] code_table table
+    list $code_report $code_table [expr {[lindex [split $table \n] 1 1] eq [figure $report enc_e]}]
+} -result {0 0 1}
+
+test shaping-usage {a shaping list without a run folder is refused} -body {
+    set code 0
+    if {[catch {exec [info nameofexecutable] $script -shaping 1e-6 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    list $code [regexp {^usage:} $output]
+} -result {2 1}
+
 # BAD INPUTS
 foreach {name noise step pattern} {
     negative    enc_noise_negative.txt   enc_step_falling.txt   {(?n)negative noise density in onoise.m.xdut.x1.xmin.msky130_fd_pr__pfet_g5v0d10v5.id from 10 Hz$}
@@ -138,6 +186,23 @@ foreach {name noise step pattern} {
     test fail-$name "$name input makes the script fail" -body {
         lassign [run_enc $noise $step] code output
         list $code [regexp -- $pattern $output] [regexp -line {^enc_e =} $output]
+    } -result {1 1 0}
+}
+
+foreach {name noise step shaping pattern} {
+    garbled   enc_noise_white.txt   enc_step_falling.txt 1e-6,2x-6 {shaping time '2x-6' is not}
+    zero      enc_noise_white.txt   enc_step_falling.txt 0         {shaping time '0' is not}
+    negative  enc_noise_white.txt   enc_step_falling.txt -1e-6     {shaping time '-1e-6' is not}
+    unit      enc_noise_white.txt   enc_step_falling.txt 1         {shaping time '1' is not}
+    gap       enc_noise_white.txt   enc_step_falling.txt 1e-6,,2e-6 {shaping time '' is not}
+    empty     enc_noise_white.txt   enc_step_falling.txt {}        {no shaping times}
+    no-noise  {}                    enc_step_falling.txt 1e-6      {missing file .*noise_density.txt}
+    bad-noise enc_noise_garbled.txt enc_step_falling.txt 1e-6      {unparsed value '1.00000O0000e-14'}
+    no-step   enc_noise_white.txt   {}                   1e-6      {missing file .*charge_step.txt}
+} {
+    test fail-shaping-$name "$name input makes the shaping table fail" -body {
+        lassign [run_enc $noise $step -shaping $shaping] code output
+        list $code [regexp -- $pattern $output] [regexp -line {^shaping_us} $output]
     } -result {1 1 0}
 }
 

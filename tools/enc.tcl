@@ -57,8 +57,10 @@ proc enc::column {table name {path table}} {
 
 # CR-RC WEIGHTING
 # Trapezoid rule in ln f, which is exact enough at 5 or more points a decade.
-proc enc::shaped_variance {frequencies density} {
-    variable tau
+proc enc::shaped_variance {frequencies density {tau {}}} {
+    if {$tau eq {}} {
+        set tau $::enc::tau
+    }
     set pi [expr {acos(-1.0)}]
     set total 0.0
     set previous {}
@@ -78,8 +80,10 @@ proc enc::shaped_variance {frequencies density} {
 # CR-RC equals RC minus RC twice. Each RC section is stepped exactly for an input
 # that is linear between grid points. Both start from rest at zero, so the signal
 # must already have its baseline removed.
-proc enc::shaped_peak {times values} {
-    variable tau
+proc enc::shaped_peak {times values {tau {}}} {
+    if {$tau eq {}} {
+        set tau $::enc::tau
+    }
     set step [expr {$tau / 500.0}]
     set decay [expr {exp(-$step / $tau)}]
     set ramp [expr {$tau / $step * (1.0 - $decay)}]
@@ -145,7 +149,7 @@ proc enc::device_label {name} {
 
 # NOISE
 # Densities are in V^2/Hz because the deck sets sqrnoise.
-proc enc::noise_variances {path} {
+proc enc::noise_variances {path {tau {}}} {
     set table [read_table $path]
     lassign $table names columns
     if {[lindex $names 0] ne "frequency"} {
@@ -181,10 +185,10 @@ proc enc::noise_variances {path} {
         error "negative noise density in [join $negative {, }]"
     }
 
-    set total [shaped_variance $frequencies [column $table onoise_spectrum $path]]
+    set total [shaped_variance $frequencies [column $table onoise_spectrum $path] $tau]
     set devices [dict create]
     foreach name [device_totals $names] {
-        dict lappend devices [device_label $name] [shaped_variance $frequencies [column $table $name $path]]
+        dict lappend devices [device_label $name] [shaped_variance $frequencies [column $table $name $path] $tau]
     }
     set devices [dict map {label parts} $devices {::tcl::mathop::+ {*}$parts}]
     set sum [::tcl::mathop::+ {*}[dict values $devices]]
@@ -195,7 +199,7 @@ proc enc::noise_variances {path} {
 }
 
 # SIGNAL
-proc enc::signal_peak {path} {
+proc enc::signal_peak {path {tau {}}} {
     set table [read_table $path]
     if {[lindex $table 0 0] ne "time"} {
         error "first column of $path is not time"
@@ -221,7 +225,7 @@ proc enc::signal_peak {path} {
     set signal [lmap v $output {expr {$v - $baseline}}]
 
     # A shaped peak under 1 uV means the charge never reached the output.
-    set peak [shaped_peak $times $signal]
+    set peak [shaped_peak $times $signal $tau]
     if {$peak < 1e-6} {
         error "no signal peak in $path ([format %.3g $peak] V)"
     }
@@ -249,17 +253,46 @@ proc enc::report {folder} {
     return [join $lines \n]
 }
 
+# SHAPING SWEEP
+# The same ENC at other CR-RC time constants, for plots. The sign-off figure stays at tau.
+proc enc::shaping_table {folder times} {
+    variable electron
+    variable noise_file
+    variable step_file
+    if {![llength $times]} {
+        error "no shaping times"
+    }
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach tau $times {
+        if {![regexp $number $tau] || $tau <= 0.0 || $tau >= 1e-3} {
+            error "shaping time '$tau' is not between 0 and 1 ms"
+        }
+    }
+
+    set lines [list "shaping_us enc_e"]
+    foreach tau $times {
+        lassign [noise_variances [file join $folder $noise_file] $tau] total
+        lassign [signal_peak [file join $folder $step_file] $tau] peak charge
+        set per_electron [expr {$peak * $electron / $charge}]
+        lappend lines [format "%.4g %.5g" [expr {$tau * 1e6}] [expr {sqrt($total) / $per_electron}]]
+    }
+    return [join $lines \n]
+}
+
 proc enc::main {arguments} {
     global env
-    if {[llength $arguments] == 1} {
-        set folder [lindex $arguments 0]
+    if {[lindex $arguments 0] eq "-shaping" && [llength $arguments] == 3} {
+        set command [list shaping_table [lindex $arguments 2] [split [lindex $arguments 1] ,]]
+    } elseif {[llength $arguments] == 1 && [lindex $arguments 0] ne "-shaping"} {
+        set command [list report [lindex $arguments 0]]
     } elseif {[llength $arguments] == 0 && [info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
+        set command [list report $env(SIGNOFF_DIR)]
     } else {
         puts stderr "usage: tclsh tools/enc.tcl ?run_folder? (or set SIGNOFF_DIR)"
+        puts stderr "       tclsh tools/enc.tcl -shaping TAU,TAU,... run_folder (TAU in s)"
         exit 2
     }
-    if {[catch {report $folder} result]} {
+    if {[catch $command result]} {
         puts stderr "enc: error: $result"
         exit 1
     }
