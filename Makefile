@@ -5,7 +5,7 @@ PULSE   := build/signoff/csa.sim.pulse/spec/pulse/tt
 
 .PHONY: all pulse plot doc-plots crossings rail test enc-test inl-test netlist-test model-test signoff clean \
 	layout extract layout-png model xschem-lvs xschem-png datasheet-plots datasheet-pulse datasheet-enc \
-	datasheet-loop datasheet-inl datasheet-model test-procedure
+	datasheet-loop datasheet-inl datasheet-model test-procedure overload
 
 all: pulse plot
 
@@ -24,7 +24,7 @@ doc-plots: plot
 	cp build/plots/pulse_tt.png doc/pulse_tt.png
 
 # SWEEPS
-# Outside CI. Their figures are recorded in doc/crossings.rst and README.md.
+# Outside CI. Their figures are recorded in doc/crossings.rst, doc/datasheet.rst and README.md.
 crossings: extract
 	$(SIGNOFF) sim sweeps/crossings.toml pulse noise headroom -j 4 --out build/crossings/main
 	$(SIGNOFF) sim sweeps/crossings.toml loop --at cdet=10p,20p,33p -j 4 --out build/crossings/loop
@@ -33,6 +33,9 @@ crossings: extract
 
 rail: extract
 	$(SIGNOFF) sim sweeps/rail.toml rail -j 4 --out build/rail
+
+overload: extract
+	$(SIGNOFF) sim sweeps/overload.toml overload -j 4 --out build/overload
 
 # LAYOUT
 # The script writes the GDS last, so a run that stops early leaves none behind.

@@ -346,3 +346,36 @@ Charge gain at the capacitor corners, attempts two and three
 The area term alone spreads 1/Cf by 1.115 / 0.89 = 1.253 to 1, so no unit size brings an
 untrimmed MIM feedback capacitor inside the 1.235 to 1 window. The row stays pending with
 0.831 to 1.073 mV/fC.
+
+Model fit of the core gain
+--------------------------
+
+- Symptom: the first model testbench stopped at ss_hot, ss_cold and fs_hot on its own check of
+  the fit residual. The core's gain against level had an RMS residual of 5.1 % at ss_hot,
+  against the 2 % the testbench allows.
+- Cause: the inverse gain was fitted as a quadratic in GAIN. The core compresses at both ends
+  of the swing (the PMOS load near the top, the NMOS cascode near the bottom), which a
+  quadratic cannot follow.
+- Fix: a sixth-order polynomial, fitted on the level centred and scaled to -1..1, over 25
+  levels instead of 19. The residual is 0.01 to 0.32 %.
+- Run: ``signoff sim`` of the model testbench at the five corners, model against the
+  extracted core.
+
+Model charge gain 0.7 % high
+----------------------------
+
+- Symptom: with the core modelled as a single pole with its mid-band gain (4300 at tt), the
+  model's charge gain was 0.61 to 0.75 % above the transistors' at every corner, its INL a
+  third of theirs at ss_hot (0.024 % against 0.065 %), and its decay about 6 % faster.
+- Cause: two effects missing from the model. The fold node follows GAIN by about 1/190 at
+  10 kHz, so the input device's 1.48 pF from IN to FOLD feeds back like 8 fF more of Cf, and
+  that ratio grows toward the bottom of the swing, which is where the core compresses. Apart
+  from that, F follows OUT by 0.93 to 0.96 rather than 1, because the shifter's mirror has a
+  finite output resistance, so the chain's current for a given step is smaller. An AC
+  comparison at 250 kHz showed the transistors' input side needing 23 pF more than the core
+  block's capacitances when FOLD was left free.
+- Fix: the core testbench holds FOLD and measures the IN-to-FOLD capacitance; the closed-loop
+  sweep reads the fold ratio against level beside the gain; the shifter sweep reads F against
+  OUT and the shifter's source resistance. The model carries all three.
+- Run: model testbench at the five corners. Gain error 0.007 to 0.015 %, INL within 0.004 %
+  of the transistors' (``signoff run signoff/csa.toml``).

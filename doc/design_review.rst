@@ -42,8 +42,9 @@ column says what the macro has now.
      - A single n-well for Mf on IN couples its channel into Cf.
      - serious
      - Nine segments, each in its own n-well on its IN-side terminal in the drawn core,
-       narrowest width. The distributed model is not built yet.
-     - ``charge_gain`` row; ``model_agreement`` is pending
+       narrowest width. The model carries the chain as nine nonlinear segments with a
+       capacitance on each inner node, fitted to the chain's I-V and transfer admittance.
+     - ``charge_gain`` row; ``model_agreement`` row (0.015 % at worst)
    * - 5
      - A local loop three times faster than the main crossover has no margin at the low point
        with 20 pF.
@@ -159,9 +160,11 @@ device, OUT equal to IN and VFB below VSS.
      - serious
      - The loop gain at 10 kHz is now 38 dB or more at every corner with 33 pF. A
        transistor linearity testbench measures eleven charges with its own row (0.065 % at
-       worst). The model and its rows are not
-       built yet.
-     - own row ``inl_transistor``; ``inl`` and ``model_agreement`` pending
+       worst). The model fits the core's gain and fold feedback against level, and its INL
+       is held within 0.05 % of the transistors' by an own row (0.004 % at worst).
+       Agreement is checked at 100 fC and at full scale.
+     - own rows ``inl_transistor`` and ``inl_model_match``; ``inl`` and
+       ``model_agreement`` rows; planted fault ``cascode_replica_ratio``
    * - 20
      - ENC at the hot crossings with low passives reached 1080 and 1093 e-, with the fold-sink
        resistors at 472 e- and the bias-filter resistors at up to 216 e-.

@@ -1,0 +1,520 @@
+csa datasheet
+=============
+
+``csa`` is a charge-sensitive preamplifier hard macro for one channel of a germanium-detector
+readout chip in SKY130. A positive charge at IN gives a negative step at OUT of about
+0.94 mV/fC at tt, driven into a 100 ohm terminated line over a 0.8 V linear swing. The output
+stage is a self-regulated current source follower: an NMOS follower sets the output impedance,
+and an NMOS shunt in a local loop sinks the load current (up to 8 mA), so the follower's
+current moves by less than 2 % over a full-scale step. Feedback is a 1 pF MIM capacitor
+discharged by a long PMOS in triode whose gate is the VFB pin, for a decay of 5 to 20 us. A
+1 pF MIM test capacitor, matched to the feedback capacitor, injects test charge from the TEST
+pin when TEST_EN is high.
+
+The macro contains no synthesised logic. The only logic is the TEST_EN inverter, drawn at
+transistor level in ``csa_test``.
+
+Sources of the figures
+----------------------
+
+Unless a line says otherwise, every figure on this page comes from one run of
+``signoff run signoff/csa.toml`` on the macro with the amplifier core drawn and extracted
+(``build/extracted/csa_core_sim.spice``, made by ``make extract``) and the other five blocks as
+schematics with estimated wire loads. The rows marked *model* come from the Verilog-A model,
+fitted in the same run from block simulations of that macro. The corners are those of
+``signoff/csa.limits.toml``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 12 20
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - T (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 3.30
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 3.15
+     - 85
+     - high
+   * - ff_cold
+     - ff
+     - 3.45
+     - -40
+     - low
+   * - ss_cold
+     - ss
+     - 3.15
+     - -40
+     - high
+   * - fs_hot
+     - fs
+     - 3.15
+     - 85
+     - typical
+
+Block diagram
+-------------
+
+::
+
+                 VFB ──┐
+              ┌── Mf ──┴── F ◄── csa_shift ◄── OUT, DF
+              ├─── Cf ──────────────────────────┐
+     IN ──────┼─► folded cascode ──GAIN──► csa_out ──┬──► OUT
+              │          ▲                    ▲      └─ line: 100 ohm, 10 pF
+            Ctest        └── csa_filter ◄── csa_bias ◄── IBIAS (100 uA)
+              │
+     TPLATE ──┘ ◄── csa_test ◄── TEST, TEST_EN
+
+.. image:: csa_top_schematic.png
+   :alt: xschem schematic of the top level
+
+The xschem symbol ``xschem/csa.sym`` and schematic ``xschem/csa.sch`` are the integration
+view. ``make xschem-lvs`` (part of ``make test``) netlists the schematic and has netgen match
+it against ``circuit/csa.spice``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 40 36
+
+   * - Pin
+     - Kind
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 3.15 to 3.45 V
+     -
+   * - VSS
+     - ground
+     - 0 V
+     - also the substrate
+   * - IN
+     - analog input
+     - quiescent 2.05 to 2.47 V
+     - detector electrode, DC coupled
+   * - OUT
+     - analog output
+     - quiescent 1.24 to 1.51 V, swings 0.8 V down
+     - drives the 100 ohm line
+   * - TEST
+     - analog input
+     - 0 V idle, 10 mV steps
+     - test charge through Ctest
+   * - TEST_EN
+     - digital input
+     - 0 V or VDD
+     - high connects TEST to Ctest, low grounds its plate
+   * - VFB
+     - analog input
+     - 1.05 V below the quiescent OUT (table below)
+     - gate of the discharge device, sets the decay
+   * - IBIAS
+     - bias input
+     - 100 uA into the pin
+     - reference for every bias current
+
+The line's rail and VFB depend on the die's quiescent OUT:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Level (V)
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - fs_hot
+   * - quiescent OUT, and the line's rail
+     - 1.455
+     - 1.395
+     - 1.507
+     - 1.239
+     - 1.501
+   * - VFB
+     - 0.405
+     - 0.345
+     - 0.457
+     - 0.189
+     - 0.451
+   * - quiescent IN
+     - 2.383
+     - 2.280
+     - 2.469
+     - 2.047
+     - 2.434
+
+The board holds the rail at the quiescent OUT and derives VFB from it, 1.05 V lower. OUT can
+source only the follower's quiescent current into the line, so the rail must stay within
+75 mV below to 0.2 V above the quiescent OUT. Over that range the full-scale step holds within
+1 % at every corner, and with the rail 0.1 V below it misses by 22 to 43 % (``make rail``).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Condition
+     - Range
+   * - supply
+     - 3.15 to 3.45 V
+   * - temperature
+     - -40 to 85 C
+   * - detector capacitance on IN
+     - 10 to 33 pF
+   * - line
+     - 100 ohm to the rail above, 0 to 20 pF
+   * - bias
+     - 100 uA into IBIAS
+
+Performance
+-----------
+
+Rows from the specification come first, then the project's own. Where a testbench gives
+several values at one corner (detector capacitances, line loads, mismatch samples), the worst
+is listed. A figure in bold misses its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 9 9
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - fs_hot
+     - From
+   * - full-scale error, -0.8 V into 100 ohm (%)
+     - at most 1
+     - 0.014
+     - 0.090
+     - 0.0005
+     - 0.044
+     - 0.20
+     - ``pulse``
+   * - charge gain, 33 pF (mV/fC)
+     - 0.85 to 1.05
+     - 0.942
+     - **0.831**
+     - **1.074**
+     - **0.834**
+     - 0.937
+     - ``pulse``
+   * - phase margin, 10 to 33 pF (deg)
+     - at least 55
+     - 65.0
+     - 61.3
+     - 69.8
+     - 64.2
+     - 64.0
+     - ``loop``
+   * - rise time 10 to 90 %, slower of 100 fC and full scale (ns)
+     - at most 40
+     - 16.8
+     - 16.1
+     - 16.9
+     - 12.2
+     - 19.0
+     - ``pulse``
+   * - ENC, CR-RC 1 us, 33 pF (e- rms)
+     - at most 1000
+     - 368
+     - 384
+     - 356
+     - 310
+     - 406
+     - ``noise``
+   * - test-mode gain against charge gain, 20 mismatch samples (%)
+     - at most 2
+     - 0.29
+     - 0.24
+     - 0.33
+     - 0.26
+     - 0.29
+     - ``test_mode``
+   * - INL, 0 to -0.8 V into 100 ohm, least-squares line (%)
+     - at most 0.2
+     - 0.015
+     - 0.062
+     - 0.006
+     - 0.023
+     - 0.025
+     - ``model``, *model*
+   * - quiescent power (mW)
+     - at most 20
+     - 9.97
+     -
+     -
+     -
+     -
+     - ``power``
+   * - model against transistors, charge gain (%)
+     - at most 2
+     - 0.008
+     - 0.012
+     - 0.010
+     - 0.015
+     - 0.007
+     - ``model``, *model*
+   * - output-stage loop margin, line 0 to 20 pF (deg)
+     - at least 45
+     - 62.7
+     - 69.3
+     - 55.6
+     - 62.5
+     - 65.9
+     - ``output_loop``
+   * - start-up, within 10 mV after a 10 us ramp (us)
+     - at most 2000
+     - 657
+     - 859
+     - 460
+     - 699
+     - 804
+     - ``startup``
+   * - rise time, stretch (ns)
+     - at most 20
+     - 16.8
+     - 16.1
+     - 16.9
+     - 12.2
+     - 19.0
+     - ``pulse``
+   * - PSRR at OUT, 100 kHz, stretch (dB)
+     - at least 40
+     - **-31.5**
+     - **-30.5**
+     - **-32.4**
+     - **-30.5**
+     - **-31.5**
+     - ``psrr``
+   * - follower current change, 0 to 8 mA (%)
+     - at most 5
+     - 1.65
+     - 1.55
+     - 1.85
+     - 1.45
+     - 1.81
+     - ``pulse``
+   * - decay after 100 fC (us)
+     - 5 to 20
+     - 9.4
+     - 14.4
+     - 5.7
+     - 11.3
+     - 10.2
+     - ``pulse``
+   * - decay after full scale (us)
+     - 5 to 20
+     - 12.0
+     - 18.3
+     - 7.3
+     - 16.3
+     - 12.3
+     - ``pulse``
+   * - ENC with the MOS thermal noise restored (e- rms)
+     - at most 1000
+     - 403
+     - 423
+     - 388
+     - 338
+     - 446
+     - ``enc_restored``
+   * - INL, transistors (%)
+     - at most 0.2
+     - 0.017
+     - 0.065
+     - 0.008
+     - 0.027
+     - 0.023
+     - ``linearity``
+   * - model INL against transistor INL (%)
+     - at most 0.05
+     - 0.002
+     - 0.003
+     - 0.002
+     - 0.004
+     - 0.002
+     - ``model``, *model*
+   * - VFB level (V)
+     - 0.1 to 3.05
+     - 0.405
+     - 0.345
+     - 0.457
+     - 0.189
+     - 0.451
+     - ``pulse``
+   * - smallest VDS - VDSAT on the signal path (V)
+     - at least 0.1
+     - 0.146
+     - 0.172
+     - 0.115
+     - 0.131
+     - 0.130
+     - ``headroom``
+   * - full-scale error, 10 mismatch samples (%)
+     - at most 1
+     - 0.045
+     -
+     -
+     -
+     -
+     - ``pulse``
+   * - follower current change, 10 mismatch samples (%)
+     - at most 5
+     - 1.71
+     -
+     -
+     -
+     -
+     - ``pulse``
+
+The ENC row is the kit's ``.noise`` as ngspice runs it. Its MOS thermal noise reads 0.82 to
+0.86 of the Nyquist value, so the ENC with the noise restored is the figure to use, at most
+446 e- rms. The drawn core alone has its own configuration, ``signoff/csa_core.toml``: zero DRC
+errors, an LVS match, and stray capacitance from IN to TPLATE at 0.23 to 0.30 % of Ctest
+(limit 0.5 %).
+
+Open rows
+---------
+
+- Charge gain misses at the three corners with high or low capacitors (0.831, 0.834 and
+  1.074 mV/fC). The MIM capacitor's area term alone spreads 1/Cf by 1.253 to 1 over the
+  corners, wider than the 1.235 to 1 window of the row, so no untrimmed MIM feedback
+  capacitor meets it at both ends. The gain is centred so that both ends miss by about 2 %.
+  Three attempts are recorded in ``doc/design_log.rst``. The row is listed in
+  ``signoff/pending``.
+- The PSRR stretch row misses, at -30.5 to -32.4 dB against +40 dB. Above the decay corner, supply ripple reaches
+  OUT through the input device with a gain of about Ctot / Cf, as the plan expected.
+
+Curves
+------
+
+Every picture below is drawn by a committed make target from its own runs at tt, ss_hot and
+ff_cold on the macro with the extracted core.
+
+.. image:: pulse_response.png
+   :alt: pulse response at 100 fC and full scale
+
+``make datasheet-pulse``: OUT after 100 fC and after the full-scale charge.
+
+.. image:: decay.png
+   :alt: decay at both amplitudes
+
+``make datasheet-pulse``: the decay at both amplitudes, each normalised to its peak. The decay
+is slower after a full-scale step because the discharge device's conductance falls as the
+voltage across it grows.
+
+.. image:: enc_shaping.png
+   :alt: ENC against shaping time
+
+``make datasheet-enc``: ENC from ``.noise`` against the CR-RC time constant, 0.5 to 4 us. At
+tt it is 375, 368 and 518 e- rms at 0.5, 1 and 4 us. The rise beyond 1 us comes partly from
+the decay, which cuts the shaped peak by about 18 % at 4 us.
+
+.. image:: loop_gain.png
+   :alt: main loop gain and phase
+
+``make datasheet-loop``: main loop gain and phase at 10 and 33 pF. The crossover is 27 to
+32 MHz at 10 pF and 15 to 17 MHz at 33 pF, with at least 61 degrees of margin.
+
+.. image:: output_stage.png
+   :alt: output stage transfer and INL of model and transistors
+
+``make datasheet-model``: the output stage's transfer from GAIN to OUT into 100 ohm, from the
+model testbench's sweep, and the INL of the fitted model (lines) against the transistors'
+(points).
+
+.. image:: inl.png
+   :alt: INL of the transistors
+
+``make datasheet-inl``: the transistor linearity testbench, eleven charges from zero to full
+scale.
+
+.. image:: csa_core_layout.png
+   :alt: layout of the core
+
+``make layout-png``: the drawn core, 225 by 307 um.
+
+Supply, temperature and power
+-----------------------------
+
+- The quiescent OUT moves 0.59 to 0.60 V per volt of VDD and 1.07 to 1.29 mV/C between -40 and
+  85 C (``headroom``, five corners).
+- A supply step of 0.3 V lifts OUT by about 0.18 V at DC. Above the decay corner the ripple
+  reaches OUT with a gain of about 30 dB (PSRR -30.5 to -32.4 dB at 100 kHz, ``psrr``).
+- The macro draws 3.02 mA at tt and 3.3 V (9.97 mW, ``power``), including the 100 uA into
+  IBIAS. The other corners were not run for power.
+- After a 10 us supply ramp, OUT settles within 10 mV in 0.46 to 0.86 ms (``startup``).
+
+Overload recovery
+-----------------
+
+Five times the full-scale charge drives OUT to its lower clip (0.06 to 0.10 V). The time from
+the charge until OUT is back within 10 mV of its quiescent level:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 13
+
+   * - Recovery (us)
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - fs_hot
+   * - full-scale charge
+     - 43
+     - 66
+     - 26
+     - 54
+     - 46
+   * - five times full scale
+     - 95
+     - 143
+     - 59
+     - 135
+     - 94
+
+These come from ``make overload`` (``bench/overload.sp`` through ``sweeps/overload.toml``,
+five corners, extracted core), which is outside CI.
+
+Behavioural model
+-----------------
+
+``model/csa.va`` is a Verilog-A module with the macro's eight pins, compiled with OpenVAF.
+``make model`` writes ``build/model/csa.osdi``. Its parameters depend on the corner: the model
+testbench writes them as a ``.model csa_fitted csa`` card into its run folder
+(``csa_fitted.spice``), and the card is used with the compiled model in ngspice as follows::
+
+    .control
+    pre_osdi build/model/csa.osdi
+    .endc
+    .include csa_fitted.spice
+    Nmacro VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa_fitted
+
+The model holds the core's gain and fold feedback against level, the output stage's transfer
+into 100 ohm, the discharge chain as nine nonlinear segments, Cf, Ctest and the test switch.
+It has no noise, no supply rejection and no start-up, and its supply current is a constant.
+How each part is fitted is in ``doc/architecture.rst``.
+
+Production test
+---------------
+
+The test-mode procedure (10 mV on TEST with TEST_EN high, reading the output step) is in
+``doc/test_procedure.rst``, with its timing and tolerance per corner.

@@ -84,13 +84,16 @@ its limit; those rows are listed in `signoff/pending`.
 | rise time, slower of 100 fC and full scale (ns) | at most 40 | 16.8 | 16.1 | 16.9 | 12.2 | 19.0 |
 | ENC, CR-RC 1 us (e- rms) | at most 1000 | 368 | 384 | 356 | 310 | 406 |
 | test-mode gain error, worst of 20 mismatch samples (%) | at most 2 | 0.29 | 0.24 | 0.33 | 0.26 | 0.29 |
+| INL, model, least-squares line (%) | at most 0.2 | 0.015 | 0.062 | 0.006 | 0.023 | 0.025 |
 | quiescent power (mW) | at most 20 | 9.97 | | | | |
+| model against transistors, charge gain (%) | at most 2 | 0.008 | 0.012 | 0.010 | 0.015 | 0.007 |
 | output-stage loop margin, worst of 0, 10, 20 pF and both points (deg) | at least 45 | 62.7 | 69.3 | 55.6 | 62.5 | 65.9 |
 | start-up, within 10 mV after a 10 us ramp (us) | at most 2000 | 657 | 859 | 460 | 699 | 804 |
 | rise time, stretch (ns) | at most 20 | 16.8 | 16.1 | 16.9 | 12.2 | 19.0 |
 | PSRR at 100 kHz, stretch (dB) | at least 40 | **-31.5** | **-30.5** | **-32.4** | **-30.5** | **-31.5** |
 | ENC with the thermal noise restored (e- rms) | at most 1000 | 403 | 423 | 388 | 338 | 446 |
 | INL, transistors, least-squares line (%) | at most 0.2 | 0.017 | 0.065 | 0.008 | 0.027 | 0.023 |
+| model INL against transistor INL (%) | at most 0.05 | 0.002 | 0.003 | 0.002 | 0.004 | 0.002 |
 | VFB level (V) | 0.1 to 3.05 | 0.405 | 0.345 | 0.457 | 0.189 | 0.451 |
 | smallest saturation margin on the signal path (V) | at least 0.1 | 0.146 | 0.172 | 0.115 | 0.131 | 0.130 |
 | follower current change, 0 to 8 mA load (%) | at most 5 | 1.65 | 1.55 | 1.85 | 1.45 | 1.81 |
@@ -100,7 +103,9 @@ its limit; those rows are listed in `signoff/pending`.
 | follower current change, worst of 10 mismatch samples (%) | at most 5 | 1.71 | | | | |
 
 The rows from the restored ENC down are the project's own. The INL and model-agreement rows
-of the specification wait for the Verilog-A model. The charge-gain window is narrower than the
+come from the Verilog-A model (`model/csa.va`), which the `model` testbench fits at each corner
+from block simulations of the macro with the extracted core and then runs beside the
+transistors. The charge-gain window is narrower than the
 MIM capacitor's corner spread (the area term alone spreads 1/Cf by 1.253 to 1 against a
 1.235 to 1 window), so no untrimmed gain meets it at both capacitor corners; the gain is
 centred so that both ends miss by about 2 %. The PSRR stretch row misses because supply ripple
@@ -128,25 +133,37 @@ second change Cf and Ctest read 4.7 % large and the test-mode error 4.8 %; the e
 | command | what it does |
 |---|---|
 | `make` | draws and extracts the core, runs the pulse testbench at tt, prints its figures and draws `build/plots/pulse_tt.png` |
-| `make test` | what CI runs: the tests of the ENC integral, the INL fit and the netlist tools, then `signoff run` on `signoff/csa_core.toml`, `signoff/csa_crossing.toml` and `signoff/csa.toml` |
-| `make crossings`, `make rail` | the sweeps outside CI, recorded in `doc/crossings.rst` and above |
-| `make doc-plots`, `make layout-png` | refresh the committed pictures in `doc/` |
+| `make test` | what CI runs: the tests of the ENC integral, the INL fit, the netlist tools and the model fit, the netgen match of the xschem view, then `signoff run` on `signoff/csa_core.toml`, `signoff/csa_crossing.toml` and `signoff/csa.toml` |
+| `make model` | compiles the Verilog-A model to `build/model/csa.osdi` |
+| `make xschem-lvs` | netlists `xschem/csa.sch` and has netgen match it against `circuit/csa.spice` |
+| `make crossings`, `make rail`, `make overload` | the sweeps outside CI, recorded in `doc/crossings.rst`, `doc/datasheet.rst` and above |
+| `make test-procedure` | the runs behind `doc/test_procedure.rst`, outside CI |
+| `make datasheet-plots`, `make doc-plots`, `make layout-png`, `make xschem-png` | refresh the committed pictures in `doc/` |
 
 The project needs `signoff`, the sign-off tool installed on the design machines. Only a last
 line of SIGNOFF PASS is signed off. While rows are open the run of `signoff/csa.toml` ends in
 SIGNOFF OPEN, and the open items are in `signoff/pending`. It also needs ngspice 45, Magic,
-netgen and KLayout with the SKY130 kit under `$PDK_ROOT`, tclsh 8.6 and GNU make. `make`
+netgen, KLayout, OpenVAF and xschem with the SKY130 kit under `$PDK_ROOT`, tclsh 8.6 and GNU
+make. `make`
 installs gnuplot from Debian's packages when it is missing.
 
 The testbenches are plain ngspice decks in `bench/`, one per figure group: `pulse`, `loop`,
 `output_loop`, `noise` (with `tools/enc.tcl`), `enc_restored` (a Tcl command testbench),
 `linearity` (with `tools/inl.tcl`), `test_mode`, `power`, `startup`, `psrr`, `headroom`,
-`rail` and, for the core alone, `core_stray`. They share `bench/fixture.inc`: the 33 pF
+`rail`, `overload`, `test_sequence` and, for the core alone, `core_stray`. The `model`
+testbench (`bench/model.tcl`, with `tools/model_fit.tcl`) is a Tcl command testbench like
+`enc_restored`. They share `bench/fixture.inc`: the 33 pF
 detector, the charge through a 1 pF bench capacitor driven by a 1 ns edge through 50 ohm, and
 the line load to a rail held at the quiescent OUT that each deck finds in its own operating
 point. The two loop testbenches repeat the top netlist with a probe between two cells. While
 designing, `signoff sim signoff/csa.toml BENCH --corner tt` runs one testbench at one corner.
 
+The macro has no synthesised logic: the only logic is the TEST_EN inverter, drawn at transistor
+level in `csa_test`. There is therefore no RTL, no OpenROAD flow and no logic fault. The
+integration view is the xschem symbol and schematic in `xschem/`, and the behavioural view is
+`model/csa.va`.
+
+The datasheet is `doc/datasheet.rst` and the production test is `doc/test_procedure.rst`.
 The design notes are `doc/architecture.rst` (the plan as built, with its DC levels and
 budgets), `doc/design_review.rst` (the review findings and what covers them),
 `doc/design_log.rst` (the failures met on the way) and `doc/crossings.rst`.
