@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools enc.tcl]
+source [file join $root tools command_bench.tcl]
 
 namespace eval restored {
     variable version 4.8
@@ -7,31 +8,7 @@ namespace eval restored {
     variable tolerance 0.02              ;# allowed miss of 4kT/R
     variable frequency 100e3             ;# Hz, where flicker noise is absent at VDS = 0
     variable boltzmann 1.380649e-23
-}
-
-# FILES
-proc restored::setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
-proc restored::slurp {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc restored::spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    namespace path ::command
 }
 
 # MODEL COPY
@@ -99,31 +76,6 @@ proc restored::restore_header {header folder} {
     set path [file join $folder header_restored.spice]
     spill $path [join $lines \n]
     return $path
-}
-
-# NGSPICE
-# ngspice exits 0 after most errors, so the log is searched as well.
-proc restored::simulate {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with [lindex $status 2] on [file tail $deck], see $log"
-        }
-        error "ngspice did not run on [file tail $deck]: $message"
-    }
-    set text [slurp $log]
-    if {[regexp -nocase -line {^.*(\merror\M|aborted|timestep too small|singular matrix).*$} $text found]} {
-        error "ngspice failed on [file tail $deck]: [string trim $found]"
-    }
-    return $text
-}
-
-proc restored::value {text name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]
-            || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "no $name in the ngspice log"
-    }
-    return [expr {double($value)}]
 }
 
 # NYQUIST CHECK

@@ -2,6 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools enc.tcl]
 source [file join $root tools inl.tcl]
 source [file join $root tools model_fit.tcl]
+source [file join $root tools command_bench.tcl]
 
 namespace eval model {
     variable rail_offset 0.1             ;# V, second rail of the output-stage sweep
@@ -10,60 +11,15 @@ namespace eval model {
     variable gain_levels 25
     variable swing 0.8                   ;# V, linear output swing
     variable limits {stage_rms_mv 2.0 chain_rms_pct 2.0 gain_rms_pct 2.0}
-}
-
-# FILES
-proc model::setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
-proc model::slurp {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc model::spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    namespace path ::command
 }
 
 # NGSPICE
-# ngspice exits 0 after most errors, so the log is searched as well.
-proc model::simulate {name text} {
+proc model::run_deck {name text} {
     variable folder
     set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     spill $deck $text
-    if {[catch {exec ngspice -b $deck >& $log} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS"} {
-            error "ngspice exited with [lindex $status 2] on $name.sp, see $log"
-        }
-        error "ngspice did not run on $name.sp: $message"
-    }
-    set text [slurp $log]
-    if {[regexp -nocase -line {^.*(\merror\M|aborted|timestep too small|singular matrix|failed).*$} $text found]} {
-        error "ngspice failed on $name.sp: [string trim $found]"
-    }
-    return $text
-}
-
-proc model::value {text name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]
-            || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-        error "no $name in the ngspice log"
-    }
-    return [expr {double($value)}]
+    return [simulate $deck [file join $folder $name.log]]
 }
 
 proc model::table {name} {
@@ -215,11 +171,11 @@ proc model::core_deck {point} {
 
 # Closed loop at DC, current into IN and VFB lowered, first mapping current to OUT and then
 # reading the core's gain GAIN/IN at each chosen level.
-proc model::map_deck {point} {
+proc model::closed_loop {point title control} {
     global root
     variable vfb_drop
-    return [string map [list @ROOT@ $root @VQ@ [dict get $point vq] \
-            @VFB@ [expr {[dict get $point vfb] - $vfb_drop}]] {closed loop, current into IN
+    return [string map [list @ROOT@ $root @VQ@ [dict get $point vq] @TITLE@ $title @CONTROL@ $control \
+            @VFB@ [expr {[dict get $point vfb] - $vfb_drop}]] {@TITLE@
 .include @ROOT@/circuit/csa.spice
 .include @ROOT@/circuit/csa_wires.spice
 Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
@@ -234,37 +190,24 @@ Rtest TEST 0 50
 Rtesten TEST_EN 0 50
 .option num_threads=1
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-dc iinj -0.4u 4u 10n
-wrdata map.txt v(out)
+@CONTROL@
 .endc
 .end
 }]
 }
 
+proc model::map_deck {point} {
+    return [closed_loop $point {closed loop, current into IN} {set wr_singlescale
+set wr_vecnames
+option numdgt=12
+dc iinj -0.4u 4u 10n
+wrdata map.txt v(out)}]
+}
+
 proc model::gain_deck {point currents} {
-    global root
-    variable vfb_drop
     variable gain_frequency
-    set text [string map [list @ROOT@ $root @VQ@ [dict get $point vq] \
-            @VFB@ [expr {[dict get $point vfb] - $vfb_drop}] @F@ $gain_frequency] {core gain against level
-.include @ROOT@/circuit/csa.spice
-.include @ROOT@/circuit/csa_wires.spice
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-Ibias VDD IBIAS 100u
-Iinj 0 IN dc 0 ac 1n
-Rline OUT RAIL 100
-Vrail RAIL 0 @VQ@
-Vfb VFB 0 @VFB@
-Rtest TEST 0 50
-Rtesten TEST_EN 0 50
-.option num_threads=1
-.control
-echo "level out core_gain fold_ratio" > core_gain.txt
+    return [closed_loop $point {core gain against level} [string map \
+            [list @CURRENTS@ [join $currents " "] @F@ $gain_frequency] {echo "level out core_gain fold_ratio" > core_gain.txt
 foreach current @CURRENTS@
   alter iinj dc = $current
   op
@@ -276,11 +219,7 @@ foreach current @CURRENTS@
   let ratio = mag(v(xdut.gain)/v(in))
   let fold_ratio = real(v(xdut.fold)/v(xdut.gain))
   echo "$level $out $&ratio $&fold_ratio" >> core_gain.txt
-end
-.endc
-.end
-}]
-    return [string map [list @CURRENTS@ [join $currents " "]] $text]
+end}]]
 }
 
 # MODEL DECK
@@ -434,24 +373,24 @@ proc model::main {} {
     }
 
     # QUIESCENT POINT
-    set log [simulate quiescent [with_cells [quiescent_deck] $cells]]
+    set log [run_deck quiescent [with_cells [quiescent_deck] $cells]]
     set point [dict create]
     foreach name {vq vfb in gain f fold vbnf vbncf vbpf vbpcf ibias idd} {
         dict set point $name [value $log $name]
     }
 
     # BLOCK SIMULATIONS
-    set log [simulate stage [with_cells [stage_deck $point] $cells]]
+    set log [run_deck stage [with_cells [stage_deck $point] $cells]]
     set rshift [value $log rshift]
-    set log [simulate core [with_cells [core_deck $point] $cells]]
+    set log [run_deck core [with_cells [core_deck $point] $cells]]
     set cf [value $log cf]
     set ctest [value $log ctest]
     set ctotal [value $log ctotal]
     set cfold [value $log cfold]
-    simulate map [with_cells [map_deck $point] $cells]
+    run_deck map [with_cells [map_deck $point] $cells]
     set currents [level_currents $point]
-    simulate core_gain [with_cells [gain_deck $point $currents] $cells]
-    set log [simulate loop [testbench loop $cells]]
+    run_deck core_gain [with_cells [gain_deck $point $currents] $cells]
+    set log [run_deck loop [testbench loop $cells]]
     set crossover [expr {[value $log crossover_mhz] * 1e6}]
 
     # FIT
@@ -480,13 +419,13 @@ proc model::main {} {
     spill [file join $folder csa_fitted.spice] [card $parameters]
 
     # MODEL AGAINST TRANSISTORS
-    simulate linearity_transistor [testbench linearity $cells]
+    run_deck linearity_transistor [testbench linearity $cells]
     file rename -force linearity.txt linearity_transistor.txt
     set wrapper [list ".include $header" {.control} "pre_osdi $osdi" {.endc} \
         ".include [file join $folder csa_fitted.spice]" \
         {.subckt csa VDD VSS IN OUT TEST TEST_EN VFB IBIAS} \
         {Nmodel VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa_fitted} {.ends csa}]
-    set model_log [simulate linearity_model [testbench linearity $wrapper model]]
+    set model_log [run_deck linearity_model [testbench linearity $wrapper model]]
     file rename -force linearity.txt linearity_model.txt
 
     set gains {}
