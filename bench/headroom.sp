@@ -2,8 +2,8 @@ headroom: DC levels and saturation margins of the signal path
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.5
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
+.param cdet=33p cline=10p vrail=1.4
 
 * SATURATION PROBES
 * The core is simulated as extracted, where its devices lose their schematic names, so
@@ -12,7 +12,7 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 * Their sizes must follow csa_core.
 Einput_d INPUT_D 0 xdut.fold 0 1
 Einput_g INPUT_G 0 in 0 1
-Einput_s INPUT_S 0 vdd 0 1
+Einput_s INPUT_S 0 vddi 0 1
 Xinput INPUT_D INPUT_G INPUT_S INPUT_S sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 Esink_d SINK_D 0 xdut.fold 0 1
 Esink_g SINK_G 0 xdut.vbnf 0 1
@@ -25,11 +25,11 @@ Xcasn CASN_D CASN_G CASN_S 0 sky130_fd_pr__nfet_g5v0d10v5 W=400 L=2 nf=20 AD=58 
 Ecasp_d CASP_D 0 xdut.gain 0 1
 Ecasp_g CASP_G 0 xdut.vbpcf 0 1
 Ecasp_s CASP_S 0 xdut.xcore.loadd 0 1
-Ecasp_b CASP_B 0 vdd 0 1
+Ecasp_b CASP_B 0 vddi 0 1
 Xcasp CASP_D CASP_G CASP_S CASP_B sky130_fd_pr__pfet_g5v0d10v5 W=500 L=1 nf=25 AD=75.4 AS=75.4 PD=527.5 PS=527.5
 Eload_d LOAD_D 0 xdut.xcore.loadd 0 1
 Eload_g LOAD_G 0 xdut.vbpf 0 1
-Eload_s LOAD_S 0 vdd 0 1
+Eload_s LOAD_S 0 vddi 0 1
 Xload LOAD_D LOAD_G LOAD_S LOAD_S sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 
 * DETECTOR LEAKAGE
@@ -80,11 +80,11 @@ foreach point 0 1
     echo "fold_v = $&fold_v"
   end
 
-  let input = v(vdd) - v(xdut.fold) - @m.xinput.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let input = v(vddi) - v(xdut.fold) - @m.xinput.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let sink = v(xdut.fold) - v(xdut.xcore.src) - @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   let cascode_n = v(xdut.gain) - v(xdut.fold) - @m.xcasn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   let cascode_p = v(xdut.xcore.loadd) - v(xdut.gain) - @m.xcasp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  let load = v(vdd) - v(xdut.xcore.loadd) - @m.xload.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let load = v(vddi) - v(xdut.xcore.loadd) - @m.xload.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let source = v(vdd) - v(xdut.df) - @m.xdut.xout.xi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let follower = v(xdut.df) - v(out) - @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   let shifter = v(vdd) - v(xdut.f) - @m.xdut.xshift.xps.msky130_fd_pr__pfet_g5v0d10v5[vdsat]

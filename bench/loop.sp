@@ -1,17 +1,18 @@
 loop: main loop gain by double injection at GAIN
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
+.param cdet=33p cline=10p vrail=1.4
 .option num_threads=1
 
 * MACRO, OPENED AT GAIN
 * The top netlist is repeated here with the probe between the core's output and the
 * follower's gate. Vprobe carries the voltage injection, Iprobe the current injection.
-Xcore VDD VSS IN OUT F GAINA FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
-Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
+Xcore VDD VSS VDDI IN OUT F GAINA FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
+Xfilter VDD VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
 Xshift VDD VSS F OUT DF csa_shift
 Xout VDD VSS GAINB OUT A A DF VBO VBC VBB csa_out
-Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
+Xbias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
+Xdecay VDD VSS VDDI F VFB VBB VBO csa_decay
 Xtest VDD VSS TEST TEST_EN TPLATE csa_test
 Xwires VSS IN GAINB FOLD A OUT csa_wires
 Vprobe GAINB GAINA dc 0 ac 1

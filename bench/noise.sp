@@ -1,10 +1,10 @@
 ENC bench, CR-RC 1 us shaping, 33 pF detector
 .include $ROOT/bench/fixture.inc
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
+.param cdet=33p cline=10p vrail=1.4
 
 .option num_threads=1
 * Sparse 1.3 is forced because KLU returns wrong .noise results.

@@ -1,17 +1,18 @@
 output_loop: local loop gain of the output stage by double injection at A
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
+.param cdet=33p cline=10p vrail=1.4
 .option num_threads=1
 
 * MACRO, OPENED AT A
 * The top netlist is repeated here with the probe between the node that MC and IB drive
 * and the shunt's gate. Vprobe carries the voltage injection, Iprobe the current injection.
-Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
-Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
+Xcore VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
+Xfilter VDD VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
 Xshift VDD VSS F OUT DF csa_shift
 Xout VDD VSS GAIN OUT A AG DF VBO VBC VBB csa_out
-Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
+Xbias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
+Xdecay VDD VSS VDDI F VFB VBB VBO csa_decay
 Xtest VDD VSS TEST TEST_EN TPLATE csa_test
 Xwires VSS IN GAIN FOLD A OUT csa_wires
 Vprobe AG A dc 0 ac 1

@@ -2,8 +2,8 @@ pulse: charge gain, rise, decay and full-scale step
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
+.param cdet=33p cline=10p vrail=1.4
 .option num_threads=1
 .save v(out) v(in) v(vdd) v(rail) v(vfb) @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
 
@@ -14,6 +14,8 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 alter @vcharge[pwl] = [ 0 0 1u 0 1.001u 0.1 ]
 tran 0.2n 41u 0 2n
 meas tran base_s find v(out) at=0.99u
+meas tran early_s find v(out) at=1.5u
+meas tran late_s find v(out) at=2.5u
 meas tran low_s min v(out) from=1u to=5u
 meas tran tlow_s min_at v(out) from=1u to=5u
 set tlow_s = "$&tlow_s"
@@ -31,8 +33,15 @@ let rise_small_ns = (t90_s - t10_s)*1e9
 let decay_small_us = (te_s - tlow_s)*1e6
 
 * FULL-SCALE STEP
-let qv = 0.8/gain/1p
+* The charge is sized from the step read 0.5 us and 1.5 us after the charge and taken back
+* along the decay to the time of the peak, so that the overshoot at a small detector does not
+* enter it and the ballistic deficit is the full-scale step's.
+let slope = ln((base_s - early_s)/(base_s - late_s))/1u
+let settled = (base_s - early_s)*exp((1.5u - tlow_s)*slope)
+let qv = 0.8/(settled/100e-15)/1p
 set qv = "$&qv"
+let settled_mv_fc = settled*1e3/100
+set settled_mv_fc = "$&settled_mv_fc"
 set gain_mv_fc = "$&gain_mv_fc"
 set rise_small_ns = "$&rise_small_ns"
 set decay_small_us = "$&decay_small_us"
@@ -74,6 +83,7 @@ echo "decay_full_us = $&decay_full_us"
 echo "fullscale_error_pct = $&fullscale_error_pct"
 echo "step_full_v = $&step_f"
 echo "charge_fs_fc = $&charge_fs_fc"
+echo "settled_mv_fc = $settled_mv_fc"
 echo "load_ma = $&load_ma"
 echo "follower_change_pct = $&follower_change_pct"
 .endc

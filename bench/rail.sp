@@ -2,8 +2,8 @@ rail: full-scale step against the line's rail offset
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.5
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
+.param cdet=33p cline=10p vrail=1.4
 .option num_threads=1
 .save v(out) v(vdd) v(rail) v(vfb)
 
@@ -20,9 +20,9 @@ let qv = 0.8/((base_n - low_n)/100e-15)/1p
 set qv = "$&qv"
 
 * RAIL SWEEP
-* VFB stays where the board set it for the nominal rail, so only the line's rail moves. The
-* held range is the run of offsets around zero where the error stays within 1 %; 9 and -9
-* mark an edge not found yet.
+* VREF stays at the nominal rail, so only the line's rail moves. The held range is the run
+* of offsets around zero where the error stays within 1 %; 9 and -9 mark an edge not found
+* yet.
 set deltas = ( -0.1 -0.075 -0.05 -0.025 0 0.05 0.1 0.15 0.2 )
 set start = 9
 set lowest = 9
@@ -31,6 +31,8 @@ set stopped = 0
 foreach delta $deltas
   let rail = $vq + $delta
   alter vrail = $&rail
+  let offset = 0 - $delta
+  alter vref = $&offset
   alter @vcharge[pwl] = [ 0 0 1u 0 1.001u $qv ]
   tran 0.2n 5u 0 2n
   meas tran base_r find v(out) at=0.99u

@@ -2,8 +2,8 @@ startup: settling after a 10 us supply ramp
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
+.param cdet=33p cline=10p vrail=1.4
 .option num_threads=1
 .save v(out) v(vdd) v(rail) v(vfb)
 
@@ -11,13 +11,10 @@ Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
 
 .control
 * RAMPED SUPPLY
-* VDD, the rail, VFB and the bias current all ramp from zero over 10 us, the rail to the
+* VDD, the rail and the bias current all ramp from zero over 10 us, the rail to the
 * quiescent OUT found above.
-let vfb_end = $vq - $offset
-set vfb_end = "$&vfb_end"
 alter @vdd[pwl] = [ 0 0 10u $vdd_supply ]
 alter @vrail[pwl] = [ 0 0 10u $vq ]
-alter @vfb[pwl] = [ 0 0 10u $vfb_end ]
 alter @ibias[pwl] = [ 0 0 10u 100u ]
 tran 50n 5000u 0 1u uic
 meas tran vout_end find v(out) at=5000u

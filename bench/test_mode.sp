@@ -2,8 +2,8 @@ test_mode: test-pulse gain against direct charge gain
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
+.param cdet=33p cline=10p vrail=1.4
 .param ctest_w=11.26 ctest_l=11.26 $ must equal the Ctest units in csa_core
 .option num_threads=1 reltol=1e-4
 .save v(out) v(vdd) v(rail) v(vfb)

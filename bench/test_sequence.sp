@@ -2,8 +2,8 @@ test_sequence: power-up, enable and test-step timing of the production test
 .include $ROOT/circuit/csa.spice
 .include $ROOT/circuit/csa_wires.spice
 .include $ROOT/bench/fixture.inc
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
+.param cdet=33p cline=10p vrail=1.4
 .param ctest_w=11.26 ctest_l=11.26 $ must equal the Ctest units in csa_core
 .option num_threads=1 reltol=1e-4
 .save v(out) v(vdd) v(rail) v(vfb)
@@ -189,14 +189,11 @@ set mim_ca_ff_um2 = "$&mim_ca_ff_um2"
 set mim_dw_um = "$&mim_dw_um"
 
 * POWER-UP
-* VDD, the rail, VFB and the bias current ramp from zero over 10 us with TEST_EN low.
-let vfb_end = $vq - $offset
-set vfb_end = "$&vfb_end"
+* VDD, the rail and the bias current ramp from zero over 10 us with TEST_EN low.
 alter @vtesten[pwl] = [ 0 0 1 0 ]
 alter @vtest[pwl] = [ 0 0 1 0 ]
 alter @vdd[pwl] = [ 0 0 10u $vdd_supply ]
 alter @vrail[pwl] = [ 0 0 10u $vq ]
-alter @vfb[pwl] = [ 0 0 10u $vfb_end ]
 alter @ibias[pwl] = [ 0 0 10u 100u ]
 tran 50n $&t_power 0 1u uic
 

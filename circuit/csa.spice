@@ -1,9 +1,10 @@
-.subckt csa VDD VSS IN OUT TEST TEST_EN VFB IBIAS
-Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
-Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
+.subckt csa VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS
+Xcore VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
+Xfilter VDD VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
 Xshift VDD VSS F OUT DF csa_shift
 Xout VDD VSS GAIN OUT A A DF VBO VBC VBB csa_out
-Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
+Xbias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
+Xdecay VDD VSS VDDI F VFB VBB VBO csa_decay
 Xtest VDD VSS TEST TEST_EN TPLATE csa_test
 Xwires VSS IN GAIN FOLD A OUT csa_wires
 .ends csa

@@ -1,4 +1,4 @@
-.subckt csa_bias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB
+.subckt csa_bias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB
 
 * REFERENCE
 XMREF IBIAS IBIAS SREF VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=2 nf=4 AD=11.6 AS=17.4 PD=81.16 PS=121.7 $ one fold-sink unit at 100 uA
@@ -15,9 +15,10 @@ XN4 VBC IBIAS S4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 AD=2.9 AS=2.9 PD=20.5
 XR4 S4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ eight units of resistance, 35 kohm
 
 * PMOS LOAD AND CASCODE GATES
-XPL VBP VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=93.75 L=8 nf=6 AD=13.59 AS=18.12 PD=95.49 PS=127.3 $ 1/32 of the core load
-XPLT X2 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=187.5 L=8 nf=12 AD=27.19 AS=31.72 PD=191 PS=222.8 $ twice the density needed, so it sits in triode
-XPCR VBPC VBPC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.65 L=1 AD=0.4785 AS=0.4785 PD=3.88 PS=3.88 $ under 1.8 um, where the next model bin steps VSG; shares the top headroom between the load at ff_cold and the cascode at fs_hot
+* On the quiet input-branch supply, like the load and cascode they bias.
+XPL VBP VBP VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=93.75 L=8 nf=6 AD=13.59 AS=18.12 PD=95.49 PS=127.3 $ 1/32 of the core load
+XPLT X2 VBP VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=187.5 L=8 nf=12 AD=27.19 AS=31.72 PD=191 PS=222.8 $ twice the density needed, so it sits in triode
+XPCR VBPC VBPC X2 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1.65 L=1 AD=0.4785 AS=0.4785 PD=3.88 PS=3.88 $ under 1.8 um, where the next model bin steps VSG; shares the top headroom between the load at ff_cold and the cascode at fs_hot
 
 * OUTPUT STAGE GATES
 XPO VBO VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8.8 L=1 AD=2.552 AS=2.552 PD=18.18 PS=18.18 $ 1/96 of I1, less 15 % for its larger VSD

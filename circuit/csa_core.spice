@@ -1,12 +1,12 @@
-.subckt csa_core VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF
+.subckt csa_core VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF
 
 * INPUT AND FOLD
-XM1A FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ six of 1000/0.5 in weak inversion: VSG near 0.95 V lifts IN for Mf
-XM1B FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XM1C FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XM1D FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XM1E FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XM1F FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1A FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ six of 1000/0.5 in weak inversion: VSG near 0.95 V lifts IN for Mf
+XM1B FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1C FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1D FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1E FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1F FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 XMSINK FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9 $ first half of 16 fold-sink units, 100 uA each
 XMSINKB FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9
 XRS1 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21 $ 4.4 kohm units, 274 ohm in all, so the sink leaves the cascode room at ss_hot
@@ -28,10 +28,10 @@ XRS16 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21
 XMCN GAIN VBNCF FOLD VSS sky130_fd_pr__nfet_g5v0d10v5 W=400 L=2 nf=20 AD=58 AS=63.8 PD=405.8 PS=446.4 $ L 2 for output resistance at the 0.8 V-low point
 
 * CASCODE LOAD
-XMCP GAIN VBPCF LOADD VDD sky130_fd_pr__pfet_g5v0d10v5 W=500 L=1 nf=25 AD=75.4 AS=75.4 PD=527.5 PS=527.5 $ L 1 for output resistance
-XMLA LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ L 8 for 1/f, wide for a small VSD
-XMLB LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XMLC LOADD VBPF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XMCP GAIN VBPCF LOADD VDDI sky130_fd_pr__pfet_g5v0d10v5 W=500 L=1 nf=25 AD=75.4 AS=75.4 PD=527.5 PS=527.5 $ L 1 for output resistance
+XMLA LOADD VBPF VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ L 8 for 1/f, wide for a small VSD
+XMLB LOADD VBPF VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XMLC LOADD VBPF VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 
 * GAIN COMPENSATION
 XMCC VSS GAIN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=130 L=8 nf=13 AD=18.85 AS=21.75 PD=133.3 PS=153.9 $ about 3.2 pF

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults they could show. A second reading
 of the plan and the specification added three cases (15 to 17), a review of the first cut
-added 18 to 26, and a review of the repaired DC stack added 27 to 31. Each table keeps the
+added 18 to 26, a review of the repaired DC stack added 27 to 31, a review of the drawn core
+and the model added 32 to 40, and two readings of the board-interface revision added 41 to 52. Each table keeps the
 case, what was done about it and the run that covers it. The runs are ``signoff run
 signoff/csa.toml`` unless a row says otherwise. Where a row describes the first cut, the fix
 column says what the macro has now.
@@ -275,3 +276,196 @@ The reviewer checked and found sound the input device's levels, the gain window'
 the test-mode ratio, the VFB floor, MS at the low point, the load and cascode headroom, the
 NMOS capacitor on GAIN, the fold pole and the noise budget (about 485 e- at fs_hot with all
 MOS thermal noise restored). The main and local loop margins were not checked by hand.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed macro with its core drawn and its model fitted was read as at a design review,
+with checks outside the project's testbenches, an independent reading of the MIM extraction,
+and the model run on cases it was not fitted on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 32
+     - The line's rail must follow each die: the quiescent OUT spans 1.22 to 1.68 V and sources
+       only about 0.9 mA, so with the rail 0.1 V low the full-scale error is 8.9 % at tt and
+       12.9 % at fs_hot.
+     - serious
+     - The quiescent OUT is held at a new pin VREF by a slow servo on the shifter's current.
+     - own ``board`` rows on the level, the full-scale error and the follower change
+   * - 33
+     - VFB must follow each die. Held at its tt level the full-scale decay is 27.3 us at ss_cold.
+     - serious
+     - On-chip decay bias ``csa_decay``, a replica of one Mf segment on F, with the VFB pin kept as an
+       override.
+     - own ``board`` decay rows with VFB open
+   * - 34
+     - PSRR -30.5 to -32.4 dB at 100 kHz, because IN follows the input device's source.
+     - serious
+       (stretch row)
+     - The input branch's PMOS side on its own pin VDDI, filtered on the board.
+     - ``psrr`` stretch row
+   * - 35
+     - Magic's tech file has no place for the MIM plate, so about 12 fF per unit of metal4 over
+       metal3 inside the capacitor was extracted and then subtracted together with about 0.5 fF
+       of real sidewall.
+     - serious
+     - Extraction with a build-time copy of the tech file that places the plate between metal3
+       and metal4, the subtraction dropped, bottom-plate strips off the active units.
+     - ``csa_core`` stray row and ``test_gain_match`` on the corrected extraction
+   * - 36
+     - The model has one pole: its rise is 37 to 53 % slow, it cannot overshoot, and beyond 1.2 pC
+       it drives OUT below VSS.
+     - moderate
+     - Second pole fitted to the crossover and margin of ``loop``, output clamp, valid range stated.
+     - own model rows on the rise time and on the gain at 10 pF
+   * - 37
+     - The planted model fault is caught only through the fit's own guard, and ``fit_stage`` and
+       ``level_currents`` have no tests.
+     - minor
+     - INL printed before the guard, the residual as an own row, tests on a synthetic table, the
+       capacitors read from the fixture.
+     - ``tests/model_fit.test``; the model fault
+   * - 38
+     - ``pulse`` sizes the full-scale charge from the 100 fC peak, which holds 2 to 6 % of overshoot
+       at 10 to 15 pF.
+     - minor
+     - The charge is sized from the settled step, taken back along the decay to the peak's time.
+     - ``pulse`` at 10 pF
+   * - 39
+     - Mf's n-well junctions are in neither the schematic nor the extraction.
+     - minor
+     - See the design log entry on the well junctions.
+     - decay rows
+   * - 40
+     - 10 nA of detector leakage lengthens the full-scale decay to 21.5 us at ss_hot.
+     - minor
+     - The decay bias keeps 5 to 20 us with 1 nA, and the datasheet states the decay against
+       leakage.
+     - ``board`` decay rows with 1 nA
+
+Review of the board-interface revision
+--------------------------------------
+
+One reviewer who had no part in it read the first statement of the revision with the
+specification and worked its corners by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 41
+     - A fast start by preset or by the size of the error fails: a preset needs 3.5 ms, and an
+       8 pC overload would trip an error-size mode and lift the baseline by about 125 mV.
+     - serious
+     - Fast mode timed from power-up, the servo's correction rate clipped in slow mode.
+     - ``startup``; ``board`` rows on overload recovery and the pulse train
+   * - 42
+     - Servo noise at F was thought to reach OUT at gain 1. It passes through Mf in the shaping
+       band, but at DC the trim moves OUT one to one.
+     - moderate
+     - Trim filtered below 1 kHz, the new blocks' noise listed device by device.
+     - ``noise`` and ``enc_restored`` rows
+   * - 43
+     - Mf's gate has little room at ss_cold, where IN is 2.0 V.
+     - serious
+     - No series element in the input branch, the decay bias sized at ss_cold first.
+     - ``vfb_level`` row; ``board`` decay rows
+   * - 44
+     - The shifter follows VDD at about 0.46 V/V and reaches OUT at about -24 dB at 100 kHz.
+     - serious
+       (stretch row)
+     - Shifter current from IBIAS mirrors and a trim source held on a capacitor to VDD.
+     - ``psrr`` per-pin figures
+   * - 45
+     - One RC on an own input pin would need 5.6 ms for 71 dB and start in 22 to 32 ms.
+     - moderate
+     - A second-order board network of at most 40 ohm in the PSRR and start-up testbenches.
+     - ``startup`` and ``psrr`` rows
+
+The reviewer found sound the servo's sign, the stack with OUT held at VREF, the power of the
+new parts and the effect of 1 nA of leakage.
+
+Review of the board-interface plan as built
+-------------------------------------------
+
+One reviewer who had no part in the design read only the specification and the plan
+(``doc/architecture.rst``, Board interface), worked the corners by hand and checked numbers on
+single kit devices in ngspice and on a behavioural model of the servo loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 46
+     - With two sections of 20 ohm and 6.8 uF the network's slow pole is 356 us, so VDDI is within
+       10 mV only at 2.14 ms and the servo would still be in fast mode at 2000 us.
+     - serious
+     - Two sections of 20 ohm and 4.7 uF (slow pole 246 us, within 5 mV at about 1.6 ms) and the
+       timer's end placed after that. The third section the reviewer proposed is not used,
+       because the board network is second order, so the input path gives about -40 dB and the
+       stretch row is at its limit.
+     - ``startup``; ``servo`` testbench (mode-change time)
+   * - 47
+     - T of 1 ms in slow mode needs a tail near 1.5 nA with 40 pF, not tens of nA, and the 1 %
+       undershoot needs T of 2 ms at a 20 us decay.
+     - serious
+     - Slow-mode T of 2 ms or more at the corner with the largest trim transconductance, fast-mode
+       damping checked at both ends of the trim range.
+     - ``servo`` testbench; ``board`` rows
+   * - 48
+     - The trim span has no margin once the replica draws its current from F: at IN = 2.7 V,
+       VREF = 1.35 V and low resistors the shifter needs 41.9 uA against 42 uA.
+     - serious
+     - Trim span widened, checked at the crossing with the highest IN and low resistors.
+     - ``board`` level row; crossings
+   * - 49
+     - Under a 10 kHz train of full-scale pulses a symmetric clip lifts the baseline by 40 to 92 mV,
+       close to what the follower can source.
+     - moderate
+     - The correction for OUT below VREF is clipped at about a tenth of the other direction, and
+       the row's limit is taken from the output stage.
+     - ``board`` train row
+   * - 50
+     - The PSRR budget was not closed: the bias block stays at -29.3 dB, the new shifter source has
+       no figure, and ceramic capacitors lose 30 to 50 % at bias.
+     - moderate
+       (stretch row)
+     - ``psrr`` prints the rejection of each supply pin and the macro's own with VDDI on VDD; the
+       datasheet states the network's capacitance as an effective value.
+     - ``psrr`` stretch row
+   * - 51
+     - At sf and -40 C the on-chip VFB could sit under 0.1 V, where the replica's sink leaves
+       saturation.
+     - moderate
+     - The replica's drain is lifted above its gate by an NMOS follower, so its sink keeps its
+       headroom at any VFB.
+     - ``vfb_level`` row; crossings
+   * - 52
+     - A driven VFB of 1.0 V cuts Mf off at low IN (4.5 Gohm at sf, -40 C).
+     - minor
+     - The datasheet states the usable override range per corner.
+     - datasheet
+
+The reviewer found sound the network's drop and attenuation, the stack headroom with OUT at
+VREF (PMOS cascode 0.12 V or more), the shift span, the mode change's charge injection, the
+overload recovery estimate (about 0.23 ms, 14 mV), the replica's tracking over the corners,
+the override current, the ENC estimate (under about 470 e- restored) and the power
+(about 10 mW).

@@ -1,0 +1,136 @@
+board: every board voltage fixed once for all corners
+.include $ROOT/circuit/csa.spice
+.include $ROOT/circuit/csa_wires.spice
+.include $ROOT/bench/fixture.inc
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
+.param cdet=33p cline=10p vrail=1.35
+.option num_threads=1
+.save v(out) v(vref) v(vfb) @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+* DETECTOR LEAKAGE
+Ileak 0 IN dc 0
+
+.control
+* The board holds VDD at the corner's value, ties VREF and the rail to 1.35 V or 1.45 V,
+* filters VDDI and leaves VFB open. Nothing follows the die.
+set worst_level = 0
+set worst_error = 0
+set worst_follower = 0
+set longest = 0
+set shortest = 1e3
+set vrefs = ( 1.35 1.45 1.35 )
+set leaks = ( 0 0 1n )
+foreach run 1 2 3
+  set vref = $vrefs[$run]
+  set leak = $leaks[$run]
+  alter vrail = $vref
+  alter ileak dc = $leak
+  op
+  let level = abs(v(out) - v(vref))*1e3
+  if level > $worst_level
+    set worst_level = "$&level"
+  end
+  let vfb_open = v(vfb)
+  echo "vfb_open_$run = $&vfb_open"
+
+* SETTLED 100 FC STEP
+* The charge for full scale is sized as in pulse, from the settled step taken back along the
+* decay to the time of the peak.
+  alter @vcharge[pwl] = [ 0 0 1u 0 1.001u 0.1 ]
+  tran 0.2n 41u 0 2n
+  meas tran base_s find v(out) at=0.99u
+  meas tran early_s find v(out) at=1.5u
+  meas tran late_s find v(out) at=2.5u
+  meas tran low_s min v(out) from=1u to=5u
+  meas tran tlow_s min_at v(out) from=1u to=5u
+  set tlow_s = "$&tlow_s"
+  let lvle = base_s - (base_s - low_s)/exp(1)
+  meas tran te_s when v(out)=lvle rise=1 from=$tlow_s
+  let decay_small = (te_s - tlow_s)*1e6
+  let slope = ln((base_s - early_s)/(base_s - late_s))/1u
+  let settled = (base_s - early_s)*exp((1.5u - tlow_s)*slope)
+  let qv = 0.8/(settled/100e-15)/1p
+  set qv = "$&qv"
+  set decay_small = "$&decay_small"
+
+* FULL-SCALE STEP
+  alter @vcharge[pwl] = [ 0 0 1u 0 1.001u $qv ]
+  tran 0.2n 81u 0 2n
+  meas tran base_f find v(out) at=0.99u
+  meas tran low_f min v(out) from=1u to=5u
+  meas tran tlow_f min_at v(out) from=1u to=5u
+  set tlow_f = "$&tlow_f"
+  let lvle = base_f - (base_f - low_f)/exp(1)
+  meas tran te_f when v(out)=lvle rise=1 from=$tlow_f
+  meas tran if_base find @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id] at=0.99u
+  meas tran if_low find @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id] at=$tlow_f
+  let decay_full = (te_f - tlow_f)*1e6
+  let error = abs(base_f - low_f - 0.8)/0.8*100
+  let follower = abs(if_low - if_base)/if_base*100
+  echo "decay_small_$run = $decay_small"
+  echo "decay_full_$run = $&decay_full"
+  echo "fullscale_error_$run = $&error"
+  if error > $worst_error
+    set worst_error = "$&error"
+  end
+  if follower > $worst_follower
+    set worst_follower = "$&follower"
+  end
+  foreach decay $decay_small $&decay_full
+    if $decay > $longest
+      set longest = $decay
+    end
+    if $decay < $shortest
+      set shortest = $decay
+    end
+  end
+end
+alter ileak dc = 0
+
+* OVERLOAD
+* 8 pC, ten times full scale, at the lower VREF. Recovery ends when OUT stays within 10 mV
+* of VREF.
+alter vrail = 1.35
+op
+alter @vcharge[pwl] = [ 0 0 10u 0 10.001u 8 ]
+tran 5n 1500u 0 50n
+let distance = abs(v(out) - v(vref))
+meas tran t_back when distance=0.01 cross=last
+let recovery_us = (t_back - 10u)*1e6
+meas tran miss_end find distance at=1500u
+if miss_end > 0.01
+  echo "OUT did not recover within the overload run"
+  quit 1
+end
+
+* PULSE TRAIN
+* Full-scale charges at 10 kHz for 3 ms at the upper VREF. The shift is the baseline just
+* before the last charge against VREF.
+alter vrail = 1.45
+op
+let train = vector(122)
+let index = 0
+while index < 30
+  let train[4*index] = 20u + 100u*index
+  let train[4*index + 1] = index*$qv
+  let train[4*index + 2] = 20.001u + 100u*index
+  let train[4*index + 3] = (index + 1)*$qv
+  let index = index + 1
+end
+let train[120] = 3.1m
+let train[121] = 30*$qv
+alter @vcharge[pwl] = [ $&train ]
+tran 10n 3.1m 0 100n
+meas tran base_last find v(out) at=2.919m
+meas tran base_first find v(out) at=19u
+let train_shift_mv = (base_last - base_first)*1e3
+
+echo "level_error_mv = $worst_level"
+echo "fullscale_error_pct = $worst_error"
+echo "follower_change_pct = $worst_follower"
+echo "decay_longest_us = $longest"
+echo "decay_shortest_us = $shortest"
+echo "overload_recovery_us = $&recovery_us"
+echo "train_shift_mv = $&train_shift_mv"
+.endc
+.end
