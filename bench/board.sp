@@ -85,52 +85,10 @@ foreach run 1 2 3
     end
   end
 end
-alter ileak dc = 0
-
-* OVERLOAD
-* 8 pC, ten times full scale, at the lower VREF. Recovery ends when OUT stays within 10 mV
-* of VREF.
-alter vrail = 1.35
-op
-alter @vcharge[pwl] = [ 0 0 10u 0 10.001u 8 ]
-tran 5n 1500u 0 50n
-let distance = abs(v(out) - v(vref))
-meas tran t_back when distance=0.01 cross=last
-let recovery_us = (t_back - 10u)*1e6
-meas tran miss_end find distance at=1500u
-if miss_end > 0.01
-  echo "OUT did not recover within the overload run"
-  quit 1
-end
-
-* PULSE TRAIN
-* Full-scale charges at 10 kHz for 3 ms at the upper VREF. The shift is the baseline just
-* before the last charge against VREF.
-alter vrail = 1.45
-op
-let train = vector(122)
-let index = 0
-while index < 30
-  let train[4*index] = 20u + 100u*index
-  let train[4*index + 1] = index*$qv
-  let train[4*index + 2] = 20.001u + 100u*index
-  let train[4*index + 3] = (index + 1)*$qv
-  let index = index + 1
-end
-let train[120] = 3.1m
-let train[121] = 30*$qv
-alter @vcharge[pwl] = [ $&train ]
-tran 10n 3.1m 0 100n
-meas tran base_last find v(out) at=2.919m
-meas tran base_first find v(out) at=19u
-let train_shift_mv = (base_last - base_first)*1e3
-
 echo "level_error_mv = $worst_level"
 echo "fullscale_error_pct = $worst_error"
 echo "follower_change_pct = $worst_follower"
 echo "decay_longest_us = $longest"
 echo "decay_shortest_us = $shortest"
-echo "overload_recovery_us = $&recovery_us"
-echo "train_shift_mv = $&train_shift_mv"
 .endc
 .end

@@ -379,3 +379,41 @@ Model charge gain 0.7 % high
   OUT and the shifter's source resistance. The model carries all three.
 - Run: model testbench at the five corners. Gain error 0.007 to 0.015 %, INL within 0.004 %
   of the transistors' (``signoff run signoff/csa.toml``).
+
+Decay bias gate coupled the step into IN
+----------------------------------------
+
+- Symptom: with the replica's gate wired straight to Mf's gates, the 100 fC step gave
+  0.9265 mV/fC at tt against 0.9467 mV/fC with VFB held at the same level, and the
+  full-scale decay fell from 15.5 to 9.9 us.
+- Cause: the replica's source is F, which steps with OUT, so its gate steps too. Mf's
+  gate-to-channel capacitance then carries part of the step into IN, like extra feedback
+  capacitance.
+- Fix: MOS resistors of about 10 Mohm and 1.8 pF between the replica's gate and VFB. Mf's
+  gates follow F only over the decay, which still shortens the full-scale decay, and the gain
+  comes back to 0.9461 mV/fC.
+- Run: a copy of the pulse testbench with the decay bias in place of the VFB source, tt,
+  five corners for the decays, schematic core, VDDI through 40 ohm.
+
+Gate filter too slow for the hot full-scale decay
+-------------------------------------------------
+
+- Symptom: with 10.8 pF on VFB (filter near 110 us) the full-scale decay at ss_hot was 18.6 us,
+  7 % under the 20 us limit.
+- Cause: with the gate held through the whole decay, Mf's channel near F loses overdrive on a
+  full-scale step exactly as with a board source on VFB.
+- Fix: 1.8 pF (filter near 18 us). The full-scale decay at ss_hot is 17.9 us and the gain moves
+  by 0.05 %.
+- Run: same testbench copy, five corners.
+
+Lifted replica drain pushed VFB to VSS
+--------------------------------------
+
+- Symptom: with the replica's drain lifted above its gate by an NMOS follower, VFB sat at
+  0.062 V at ss_cold and 0.005 V at sf, -40 C, 3.15 V.
+- Cause: the lift keeps the sink's current, and even raises it by 24 % through the sink's
+  larger VDS, at the corners where IN is lowest. The diode-connected replica's sink leaves
+  saturation there instead and caps the overdrive.
+- Fix: the replica stays diode-connected. VFB is 0.175 V at ss_cold and 0.124 V at sf, -40 C.
+- Run: same testbench copy at the five corners and the six crossings of
+  ``sweeps/crossings.toml``.

@@ -455,8 +455,9 @@ single kit devices in ngspice and on a behavioural model of the servo loop.
      - At sf and -40 C the on-chip VFB could sit under 0.1 V, where the replica's sink leaves
        saturation.
      - moderate
-     - The replica's drain is lifted above its gate by an NMOS follower, so its sink keeps its
-       headroom at any VFB.
+     - Kept diode-connected: a drain lifted by an NMOS follower kept the sink's current at any
+       level and put VFB at 0.06 V at ss_cold. The diode's level is 0.18 V at ss_cold and 0.12 V at
+       sf, -40 C (schematic core with the VDDI drop), where the sink is still saturated.
      - ``vfb_level`` row; crossings
    * - 52
      - A driven VFB of 1.0 V cuts Mf off at low IN (4.5 Gohm at sf, -40 C).

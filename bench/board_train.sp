@@ -1,0 +1,74 @@
+board_train: overload and pulse-train recovery with every board voltage fixed
+.include $ROOT/circuit/csa.spice
+.include $ROOT/circuit/csa_wires.spice
+.include $ROOT/bench/fixture.inc
+Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
+.param cdet=33p cline=10p vrail=1.35
+.option num_threads=1
+.save v(out) v(vref)
+
+.control
+* FULL-SCALE CHARGE
+* Sized from the settled 100 fC step at the upper VREF, as in board.
+alter vrail = 1.45
+op
+alter @vcharge[pwl] = [ 0 0 1u 0 1.001u 0.1 ]
+tran 0.2n 5u 0 2n
+meas tran base_s find v(out) at=0.99u
+meas tran early_s find v(out) at=1.5u
+meas tran late_s find v(out) at=2.5u
+meas tran tlow_s min_at v(out) from=1u to=5u
+let slope = ln((base_s - early_s)/(base_s - late_s))/1u
+let settled = (base_s - early_s)*exp((1.5u - tlow_s)*slope)
+let qv = 0.8/(settled/100e-15)/1p
+set qv = "$&qv"
+
+* OVERLOAD
+* 8 pC, ten times full scale, at the lower VREF. Recovery ends when OUT stays within 10 mV
+* of VREF.
+alter vrail = 1.35
+op
+alter @vcharge[pwl] = [ 0 0 10u 0 10.001u 8 ]
+tran 5n 1500u 0 50n
+let distance = abs(v(out) - v(vref))
+meas tran t_back when distance=0.01 cross=last
+let recovery_us = (t_back - 10u)*1e6
+meas tran miss_end find distance at=1500u
+if miss_end > 0.01
+  echo "OUT did not recover within the overload run"
+  quit 1
+end
+
+* PULSE TRAIN
+* Full-scale charges at 10 kHz for 6 ms, three slow-mode servo time constants, at the upper
+* VREF. The shift is the baseline just before the last charge against the one before the
+* first.
+alter vrail = 1.45
+op
+set pulses = 60
+let count = $pulses
+let train = vector(4*count + 2)
+let index = 0
+while index < count
+  let train[4*index] = 20u + 100u*index
+  let train[4*index + 1] = index*$qv
+  let train[4*index + 2] = 20.001u + 100u*index
+  let train[4*index + 3] = (index + 1)*$qv
+  let index = index + 1
+end
+let train[4*count] = 100u*count + 100u
+let train[4*count + 1] = count*$qv
+alter @vcharge[pwl] = [ $&train ]
+let stop = 100u*count + 100u
+let last = 100u*count - 81u
+tran 10n $&stop 0 100n
+meas tran base_last find v(out) at=$&last
+meas tran base_first find v(out) at=19u
+let train_shift_signed_mv = (base_last - base_first)*1e3
+let train_shift_mv = abs(train_shift_signed_mv)
+
+echo "overload_recovery_us = $&recovery_us"
+echo "train_shift_mv = $&train_shift_mv"
+echo "train_shift_signed_mv = $&train_shift_signed_mv"
+.endc
+.end
