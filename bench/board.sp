@@ -18,6 +18,7 @@ set worst_error = 0
 set worst_follower = 0
 set longest = 0
 set shortest = 1e3
+set lowest_vfb = 10
 set vrefs = ( 1.35 1.45 1.35 )
 set leaks = ( 0 0 1n )
 foreach run 1 2 3
@@ -32,6 +33,9 @@ foreach run 1 2 3
   end
   let vfb_open = v(vfb)
   echo "vfb_open_$run = $&vfb_open"
+  if vfb_open < $lowest_vfb
+    set lowest_vfb = "$&vfb_open"
+  end
 
 * SETTLED 100 FC STEP
 * The charge for full scale is sized as in pulse, from the settled step taken back along the
@@ -85,6 +89,7 @@ foreach run 1 2 3
     end
   end
 end
+echo "vfb_open_v = $lowest_vfb"
 echo "level_error_mv = $worst_level"
 echo "fullscale_error_pct = $worst_error"
 echo "follower_change_pct = $worst_follower"
