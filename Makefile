@@ -26,7 +26,7 @@ doc-plots: plot
 # SWEEPS
 # Outside CI. Their figures are recorded in doc/crossings.rst, doc/datasheet.rst and README.md.
 crossings: extract
-	$(SIGNOFF) sim sweeps/crossings.toml pulse noise headroom -j 4 --out build/crossings/main
+	$(SIGNOFF) sim sweeps/crossings.toml pulse noise headroom board board_train startup -j 4 --out build/crossings/main
 	$(SIGNOFF) sim sweeps/crossings.toml loop --at cdet=10p,20p,33p -j 4 --out build/crossings/loop
 	$(SIGNOFF) sim sweeps/crossings.toml output_loop --at cline=0p,10p,20p -j 4 --out build/crossings/output_loop
 	$(SIGNOFF) sim sweeps/crossings.toml test_mode --samples 0 -j 4 --out build/crossings/test_mode
