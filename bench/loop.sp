@@ -8,7 +8,7 @@ loop: main loop gain by double injection at GAIN
 * The top netlist is repeated here with the probe between the core's output and the
 * follower's gate. Vprobe carries the voltage injection, Iprobe the current injection.
 Xcore VDD VSS VDDI IN OUT F GAINA FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
-Xfilter VDD VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
+Xfilter VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
 Xshift VDD VSS F OUT DF csa_shift
 Xout VDD VSS GAINB OUT A A DF VBO VBC VBB csa_out
 Xbias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias

@@ -8,7 +8,7 @@ output_loop: local loop gain of the output stage by double injection at A
 * The top netlist is repeated here with the probe between the node that MC and IB drive
 * and the shunt's gate. Vprobe carries the voltage injection, Iprobe the current injection.
 Xcore VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
-Xfilter VDD VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
+Xfilter VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
 Xshift VDD VSS F OUT DF csa_shift
 Xout VDD VSS GAIN OUT A AG DF VBO VBC VBB csa_out
 Xbias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias

@@ -1,18 +1,18 @@
-.subckt csa_filter VDD VSS VDDI VBN VBNC VBP VBPC VBNF VBNCF VBPF VBPCF
+.subckt csa_filter VSS VDDI VBN VBNC VBP VBPC VBNF VBNCF VBPF VBPCF
 
 * BIAS FILTERS
-XRN1 VBN VSS RN1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ complementary MOS resistor: the PMOS holds the value at ss_cold
-XRN1N VBN VDD RN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
-XRN2 RN1 VSS RN2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN2N RN1 VDD RN2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN3 RN2 VSS RN3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN3N RN2 VDD RN3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN4 RN3 VSS RN4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN4N RN3 VDD RN4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN5 RN4 VSS RN5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN5N RN4 VDD RN5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN6 RN5 VSS VBNF VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRN6N RN5 VDD VBNF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN1 VBN VSS RN1 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ complementary MOS resistor: the PMOS holds the value at ss_cold
+XRN1N VBN VDDI RN1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
+XRN2 RN1 VSS RN2 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN2N RN1 VDDI RN2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN3 RN2 VSS RN3 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN3N RN2 VDDI RN3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN4 RN3 VSS RN4 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN4N RN3 VDDI RN4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN5 RN4 VSS RN5 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN5N RN4 VDDI RN5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN6 RN5 VSS VBNF VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRN6N RN5 VDDI VBNF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XCN VSS VBNF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=13 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ 13000 um2, about 40 pF, so the resistor noise left at 160 kHz stays small
 XRP1 VBP VSS RP1 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ MOS resistor, gate on VSS
 XRP1N VBP VDDI RP1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
@@ -30,18 +30,18 @@ XCP1 VBPF VDDI sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7 pF to VDDI so VBPF follo
 XCP2 VBPF VDDI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP3 VBPF VDDI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCP4 VBPF VDDI sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRRC1 RC1 VSS VBNC VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ complementary MOS resistor; the cascode gate is filtered too because its bias noise reached the fold node
-XRRC1N RC1 VDD VBNC VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
-XRRC2 RC2 VSS RC1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC2N RC2 VDD RC1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC3 RC3 VSS RC2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC3N RC3 VDD RC2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC4 RC4 VSS RC3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC4N RC4 VDD RC3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC5 RC5 VSS RC4 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC5N RC5 VDD RC4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC6 VBNCF VSS RC5 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XRRC6N VBNCF VDD RC5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC1 RC1 VSS VBNC VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ complementary MOS resistor; the cascode gate is filtered too because its bias noise reached the fold node
+XRRC1N RC1 VDDI VBNC VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
+XRRC2 RC2 VSS RC1 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC2N RC2 VDDI RC1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC3 RC3 VSS RC2 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC3N RC3 VDDI RC2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC4 RC4 VSS RC3 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC4N RC4 VDDI RC3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC5 RC5 VSS RC4 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC5N RC5 VDDI RC4 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC6 VBNCF VSS RC5 VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XRRC6N VBNCF VDDI RC5 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XCNC VSS VBNCF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1000 L=10 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ 10000 um2, about 30 pF, so GAIN's swing does not kick the cascode gate
 XRRPC1 RPC1 VSS VBPC VDDI sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the PMOS cascode gate is filtered as well, its replica noise reached GAIN
 XRRPC1N RPC1 VDDI VBPC VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=14 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ the NMOS charges the filter at power-up, when the PMOS is below threshold
