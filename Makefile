@@ -4,7 +4,7 @@ CONFIG  := signoff/csa.toml
 PULSE   := build/signoff/csa.sim.pulse/spec/pulse/tt
 
 .PHONY: all pulse plot doc-plots crossings rail test enc-test inl-test netlist-test model-test signoff clean \
-	layout extract layout-png model xschem-lvs xschem-png datasheet-plots datasheet-pulse datasheet-enc \
+	layout tech extract mim-unit layout-png model xschem-lvs xschem-png datasheet-plots datasheet-pulse datasheet-enc \
 	datasheet-loop datasheet-inl datasheet-model test-procedure overload
 
 all: pulse plot
@@ -43,22 +43,35 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/csa_core.gds
 
 layout:
-	rm -f $(LAYOUT) build/layout/mim_unit.spice
+	rm -f $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl </dev/null
 	test -s $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_unit.tcl </dev/null
-	test -s build/layout/mim_unit.spice
 
-# The testbenches run Magic's extraction of the core with two changes. Parallel fingers are
-# merged, which keeps every device and runs about six times faster. The 12 fF that Magic puts
-# between the plates of a lone MIM unit, on top of the kit's model, is taken off each unit's
-# wiring term, so Cf and Ctest keep the kit's value and only real wiring stays.
+# EXTRACTION
+# The kit's tech file puts the MIM plate last in its plane order, so Magic extracts the metal4
+# over metal3 inside every cap_mim_m3_1 as 10 fF more between the plates, which the kit's
+# model already holds. The testbenches run an extraction with a copy of that file, made
+# here, in which the plate lies between metal3 and metal4. Parallel fingers are then merged,
+# which keeps every device and runs about six times faster. signoff's own DRC and LVS read
+# the layout with the kit's file.
+TECH      := build/tech
 EXTRACTED := build/extracted/csa_core_sim.spice
 
-extract: layout
-	$(SIGNOFF) extract signoff/csa_core.toml -D core_netlist= csa_core
-	tclsh tools/merge_fingers.tcl build/extracted/csa_core.spice build/extracted/csa_core_merged.spice
-	tclsh tools/deembed_mim.tcl build/extracted/csa_core_merged.spice build/layout/mim_unit.spice $(EXTRACTED)
+tech:
+	tclsh tools/mim_tech.tcl $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(MAGICRC) $(TECH)
+
+extract: layout tech
+	rm -f build/extracted/csa_core.spice $(EXTRACTED)
+	mkdir -p build/extracted
+	magic -dnull -noconsole -rcfile $(TECH)/sky130A.magicrc layout/extract_core.tcl </dev/null
+	test -s build/extracted/csa_core.spice
+	tclsh tools/merge_fingers.tcl build/extracted/csa_core.spice $(EXTRACTED)
+
+# Both MIM units of the core extracted alone, the figures in build/layout/mim_unit.txt
+mim-unit: layout tech
+	rm -f build/layout/mim_unit.txt
+	magic -dnull -noconsole -rcfile $(TECH)/sky130A.magicrc layout/mim_unit.tcl </dev/null
+	test -s build/layout/mim_unit.txt
 
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT) -rd png=doc/csa_core_layout.png
@@ -72,7 +85,7 @@ model:
 	openvaf model/csa.va -o build/model/csa.osdi
 
 # TESTS
-test: enc-test inl-test netlist-test model-test xschem-lvs signoff
+test: enc-test inl-test netlist-test mim-unit model-test xschem-lvs signoff
 
 enc-test:
 	tclsh tests/enc.test
@@ -82,7 +95,6 @@ inl-test:
 
 netlist-test:
 	tclsh tests/merge.test
-	tclsh tests/deembed.test
 
 model-test:
 	tclsh tests/model_fit.test

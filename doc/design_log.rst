@@ -283,11 +283,13 @@ MIM plate term in the extraction
   (limit 0.5 %), the test-mode error 4.81 % at tt (limit 2 %) and the charge gain 0.893 mV/fC
   against 0.940 on the schematic.
 - Cause: Magic with the kit's technology file puts 11.98 fF between the plates of every
-  cap_mim_m3_1 unit of 11.31 um, on top of the kit's device, whose model already holds the
-  plate's edge. A lone unit drawn by the kit's generator, with no wiring at all, extracts with
-  it. Four Ctest units give 47.9 fF of the 50.7 fF from IN to TPLATE, and the rest (2.7 fF,
-  0.26 %) is wiring. A narrower top contact still left at least 0.7 %.
-- Fix: ``layout/mim_unit.tcl`` extracts a lone unit of the core's size in every build, and
+  cap_mim_m3_1 unit of 11.31 um, on top of the kit's device. A lone unit drawn by the kit's
+  generator, with no wiring at all, extracts with it. This entry first took the term for a
+  second count of the plate's edge. It is mostly the top plate's metal4 over the bottom plate,
+  which the kit's tech file does not see shielded by the plate (see "MIM plate missing from the
+  plane order" below), and about 1.3 fF of it is fringe and sidewall to the unit's own metal.
+  A narrower top contact still left at least 0.7 % with the kit's file.
+- Fix, since replaced: ``layout/mim_unit.tcl`` extracted a lone unit of the core's size in every build, and
   ``tools/deembed_mim.tcl`` takes its plate term off the wiring between the plates of every
   unit of the core, and refuses a unit of another size or less wiring than the lone units
   carry. Tests in ``tests/deembed.test``. The macro's configuration and the core's own use
@@ -379,3 +381,27 @@ Model charge gain 0.7 % high
   OUT and the shifter's source resistance. The model carries all three.
 - Run: model testbench at the five corners. Gain error 0.007 to 0.015 %, INL within 0.004 %
   of the transistors' (``signoff run signoff/csa.toml``).
+
+MIM plate missing from the plane order
+--------------------------------------
+
+- Symptom: an independent reading of the extraction put the stray from IN to TPLATE at about
+  0.43 % of Ctest at tt against the 0.23 to 0.30 % of the de-embedded netlist. With the MIM
+  plate shielding metal4 from metal3, the core as drawn then read 7.76 fF from IN to TPLATE,
+  0.75 / 0.66 / 0.85 % at tt / ss_hot / ff_cold.
+- Cause: the kit's Magic tech file orders the MIM plate (cap1) after every metal, so Magic
+  extracts the top plate's metal4 over the bottom plate as about 10.5 fF per 11.26 um unit.
+  The lone-unit subtraction also took off 0.53 fF of real sidewall from the top plate to the
+  kit unit's bottom-plate metal4 strip and 0.80 fF of fringe from the top plate's metal4 edge
+  onto the bottom plate's 0.2 um margin, and it could not see the term where IN's own metal
+  crosses a plate.
+- Fix: ``tools/mim_tech.tcl`` writes a copy of the kit's tech file to ``build/tech`` with
+  cap1 between metal3 and metal4, and ``layout/extract_core.tcl`` extracts the core with it.
+  The subtraction and its tests are gone. The active units use a copy of the kit's unit with
+  the strip and the bottom plate's extension under it cut off, and with the top contact over
+  80 % of the plate, which keeps the fringe of its metal4 edge off the margin. The metal4
+  joins across the row gap are 0.5 um wide. ``make mim-unit`` extracts both units alone.
+- Run: ``make mim-unit``: kit unit 1.335 fF plate to plate beyond the device, active unit
+  0.262 fF. ``signoff run signoff/csa_core.toml``: SIGNOFF PASS, stray 2.39 fF, 0.230 /
+  0.203 / 0.263 % at tt / ss_hot / ff_cold. On the macro at tt the pulse testbench gave
+  0.942 mV/fC (0.9417 on the de-embedded netlist) and ``test_mode`` 0.22 % (0.27 %).

@@ -8,6 +8,8 @@ set comp_nmos    {w 26 l 8 nf 5}       ;# 130/8
 set sink_res     {l 8.21 nx 16}        ;# res_high_po 0.69 wide
 set feedback     {w 0.42 l 14.6}       ;# one of nine series segments
 set mim          {w 11.26 l 11.26}
+set mim_cover    80                    ;# top contact of the active units in % of the plate, for the stray
+set join_w       0.5                   ;# m4 across the plate margins, narrow for the stray
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -37,6 +39,12 @@ proc cut {type x0 y0 x1 y1} {
 }
 
 proc via {type x y h} { cut $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+
+# Internal nets that the testbenches probe, named only in the extraction
+proc internal_net {name layer x y} {
+    global net_names
+    lappend net_names $name $layer $x $y
+}
 
 proc pin {name layer x y} {
     box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
@@ -211,6 +219,7 @@ foreach dev [list $sink_low $sink_high] {
     sd_bar $dev 1 [expr {$y - $q - 1}] [expr {$y - $q + 1}] $sink_x [expr {$fold_x + 0.5}]
     up23 $fold_x [expr {$y - $q}]
 }
+internal_net SRC metal3 $src_x [expr {$y2 + $q}]
 trunk $src_x [expr {$y2 + $q - 0.5}] [expr {$y2 + $sink_pitch + $q + 0.5}]
 rect metal2 [expr {$res_x - $res_ring_x + 0.6}] [expr {$y2 + $q - 1}] $src_x [expr {$y2 + $q + 1}]
 for {set i 0} {$i < $res_nx} {incr i} {
@@ -285,6 +294,7 @@ set q_load [expr {[dict get $load_pmos w] / 4.0}]
 trunk $vdd_x [expr {$load_y0 + $q_load - 0.5}] [expr {$y3 + $input_pitch + $q_input + 0.5}]
 set q_pcasc [expr {[dict get $pcasc_pmos w] / 4.0}]
 trunk $loadd_x [expr {$load_y0 - $q_load - 0.5}] [expr {$y3 + $q_pcasc + 0.5}]
+internal_net LOADD metal3 $loadd_x [expr {$load_y0 - $q_load}]
 trunk $fold_x [expr {$y2 - [dict get $sink_nmos w] / 4.0 - 0.5}] [expr {$y3 + $input_pitch - $q_input + 0.5}]
 trunk $gain_x [expr {$y2 - [dict get $ncasc_nmos w] / 4.0 - 0.5}] [expr {$y3 - $q_pcasc + 0.5}]
 
@@ -299,6 +309,29 @@ set unit_y 15.0
 set array_x [expr {$input_x - 2.5 * $unit_x}]
 set array_y [expr {$in_y + 10.3}]
 set mim_def [device sky130_fd_pr__cap_mim_m3_1 $mim]
+
+# The kit's unit carries its bottom plate up to an m4 strip beside the top plate, which
+# couples the two plates by about 0.5 fF. The active units leave on m2 instead, so their
+# copy of the unit has the strip and the bottom plate's extension under it cut off 0.2 um
+# beyond the plate. Their top contact is drawn smaller than the kit's default, which keeps
+# the fringe of its m4 edge on the plate and off the bottom plate's margin. The kit
+# centres the unit 0.73 um right of the plate's centre.
+set plate_shift -0.73
+set top_edge [expr {([dict get $mim w] - 0.4) * $mim_cover / 200.0}]
+set active_def csa_mim_active
+load $active_def
+box values 0 0 0 0
+getcell [device sky130_fd_pr__cap_mim_m3_1 [concat $mim ccov $mim_cover]] child 0 0 parent 0 0
+select top cell
+select area
+flatten -doinplace
+select clear
+set plate_edge [expr {[dict get $mim w] / 2.0 + $plate_shift + 0.2}]
+box values [u $plate_edge] [u -10] [u 10] [u 10]
+erase via3
+erase metal4
+erase metal3
+load csa_core
 set pattern {{} {B A A B} {A B B A} {}}
 set stack_y [expr {$in_y + 2.2}]
 set out_x [expr {$array_x - 9.0}]
@@ -308,8 +341,8 @@ for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 6} {incr c} {
         set ox [expr {$array_x + $c * $unit_x}]
         set oy [expr {$array_y + $r * $unit_y}]
-        place $mim_def $ox $oy
         set kind [lindex $pattern $r [expr {$c - 1}]]
+        place [expr {$kind eq "" ? $mim_def : $active_def}] $ox $oy
         if {$kind eq ""} {
             # dummy, both plates on the VSS ring
             rect metal4 [expr {$ox + 4.5}] [expr {$oy - 1}] [expr {$ox + 6.3}] [expr {$oy + 1}]
@@ -342,8 +375,9 @@ trunk $vss_x [expr {$vss_y - 0.5}] [expr {$array_y + 0.5}]
 
 # IN STRAPS
 for {set c 1} {$c < 5} {incr c} {
-    set xc [expr {$array_x + $c * $unit_x - 0.73}]
-    rect metal4 [expr {$xc - 1.5}] [expr {$array_y + $unit_y + 5.0}] [expr {$xc + 1.5}] [expr {$array_y + 2 * $unit_y - 5.0}]
+    set xc [expr {$array_x + $c * $unit_x + $plate_shift}]
+    rect metal4 [expr {$xc - $join_w / 2.0}] [expr {$array_y + $unit_y + $top_edge - 0.4}] \
+        [expr {$xc + $join_w / 2.0}] [expr {$array_y + 2 * $unit_y - $top_edge + 0.4}]
     via via4 $xc $gap_y 0.8
     rect metal2 [expr {$xc - 1.0}] [expr {$in_y - 0.35}] [expr {$xc + 1.0}] [expr {$stack_y + 1.0}]
     via via2 $xc $stack_y 0.6
@@ -371,6 +405,7 @@ for {set k 0} {$k < 9} {incr k} {
     cut via1 [expr {$seg_x - 0.5}] [expr {$y + 0.4}] [expr {$seg_x + 0.5}] [expr {$y + 0.66}]
     if {$k < 8} {
         rect metal2 [expr {$drain - 0.3}] [expr {$y - 0.3}] [expr {$drain + 0.3}] [expr {$y + 5.6 + 0.3}]
+        internal_net F[expr {$k + 1}] metal2 $drain [expr {$y + 2.8}]
     } else {
         rect metal2 [expr {$drain - 0.3}] [expr {$y - 0.3}] [expr {$seg_x + $seg_ring + 2.5}] [expr {$y + 0.3}]
         set f_pin [list [expr {$seg_x + $seg_ring + 2.2}] $y]
@@ -398,6 +433,9 @@ pin VBPF metal3 $vbpf_x [expr {$vbpf_bottom + 5}]
 pin VBPCF metal2 [expr {$right_x - 0.3}] $vbpcf_y
 
 # OUTPUT
+set handle [open csa_core_nets.txt w]
+foreach {name layer x y} $net_names { puts $handle [format "%s %s %.3f %.3f" $name $layer $x $y] }
+close $handle
 select top cell
 gds write csa_core
 quit -noprompt

@@ -1,7 +1,0 @@
-* lone unit
-.subckt mim_unit TOP BOT VSUBS
-X0 TOP BOT sky130_fd_pr__cap_mim_m3_1 l=10 w=10
-C0 TOP BOT 12f
-C1 TOP VSUBS 1f
-C2 BOT VSUBS 4f
-.ends

@@ -118,22 +118,40 @@ The plot comes from `make doc-plots` (pulse testbench at tt, extracted core): OU
 
 The drawn core has its own configuration, `signoff/csa_core.toml`: zero DRC errors (the kit's
 KLayout deck and Magic's full rules), an LVS match of 47 devices and 13 ports, and the stray
-capacitance from IN to TPLATE at 0.23 to 0.30 % of Ctest against 0.5 %.
+capacitance from IN to TPLATE at 0.20 to 0.26 % of Ctest against 0.5 % (`signoff run
+signoff/csa_core.toml`, extracted layout).
 `signoff/csa_crossing.toml` keeps the crossing with the least headroom (ff at -40 C, 3.45 V,
 high passives) as a row.
 
-The macro's testbenches run Magic's extraction of the core with two changes made by `make
-extract`: parallel fingers are merged, and the 12 fF that Magic puts between the plates of a
-lone MIM unit, on top of the kit's model, is taken off each unit's wiring term. Without the
-second change Cf and Ctest read 4.7 % large and the test-mode error 4.8 %; the evidence is in
-`doc/design_log.rst`.
+The kit's Magic tech file puts the MIM plate after every metal in its plane order, so the
+plate does not shield metal4 from metal3 and each 11.26 um unit extracts with about 10 fF
+between its plates that the kit's model already holds. `make extract` therefore extracts
+the core with a copy of that file, written to `build/tech` by `tools/mim_tech.tcl`, in which
+the plate lies between metal3 and metal4, and then merges parallel fingers. signoff's DRC and
+LVS still read the layout with the kit's own file. `make mim-unit` extracts both MIM units of
+the core alone with the copy and fails if the active unit's plates couple by 1 fF or more
+beyond the device.
+
+| unit (`make mim-unit`, extracted layout) | plate to plate (fF) | top plate to substrate (fF) | bottom plate to substrate (fF) |
+|---|---|---|---|
+| kit's unit, used for the dummies | 1.335 | 1.179 | 4.391 |
+| active unit of Cf and Ctest | 0.262 | 1.406 | 3.594 |
+
+The kit's unit carries its bottom plate up to a metal4 strip beside the top plate (0.53 fF of
+sidewall) and its top-plate metal4 reaches within 0.2 um of the plate's edge (0.80 fF of
+fringe onto the bottom plate's margin). The active units have the strip cut off and a top
+contact over 80 % of the plate. The macro's table above was run on the earlier extraction,
+which took a lone unit's whole plate term off. On the corrected one the pulse testbench at tt
+gives 0.942 mV/fC (0.9417 before) and the test-mode error at tt is 0.22 % (0.27 % before),
+both from `signoff sim signoff/csa.toml BENCH --corner tt --samples 0`.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | draws and extracts the core, runs the pulse testbench at tt, prints its figures and draws `build/plots/pulse_tt.png` |
-| `make test` | what CI runs: the tests of the ENC integral, the INL fit, the netlist tools and the model fit, the netgen match of the xschem view, then `signoff run` on `signoff/csa_core.toml`, `signoff/csa_crossing.toml` and `signoff/csa.toml` |
+| `make test` | what CI runs: the tests of the ENC integral, the INL fit, the finger merge and the model fit, the lone MIM units, the netgen match of the xschem view, then `signoff run` on `signoff/csa_core.toml`, `signoff/csa_crossing.toml` and `signoff/csa.toml` |
+| `make mim-unit` | extracts the core's two MIM units alone with the corrected tech file and prints their capacitances |
 | `make model` | compiles the Verilog-A model to `build/model/csa.osdi` |
 | `make xschem-lvs` | netlists `xschem/csa.sch` and has netgen match it against `circuit/csa.spice` |
 | `make crossings`, `make rail`, `make overload` | the sweeps outside CI, recorded in `doc/crossings.rst`, `doc/datasheet.rst` and above |
