@@ -1,10 +1,11 @@
 core_stray: stray capacitance from IN to TPLATE against Ctest, core alone
-Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
+Xcore VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 .param ctest_w=11.26 ctest_l=11.26 $ must equal the Ctest units in csa_core
 .option num_threads=1
 
 * PORTS AT THEIR QUIESCENT LEVELS
 Vdd VDD 0 {vdd}
+Vddi VDDI 0 {vdd}
 Vss VSS 0 0
 Vin IN 0 2.4
 Vf F 0 2.4

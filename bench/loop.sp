@@ -7,7 +7,7 @@ loop: main loop gain by double injection at GAIN
 * MACRO, OPENED AT GAIN
 * The top netlist is repeated here with the probe between the core's output and the
 * follower's gate. Vprobe carries the voltage injection, Iprobe the current injection.
-Xcore VDD VSS IN OUT F GAINA FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
+Xcore VDD VSS VDD IN OUT F GAINA FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
 Xshift VDD VSS F OUT DF csa_shift
 Xout VDD VSS GAINB OUT A A DF VBO VBC VBB csa_out

@@ -7,7 +7,7 @@ output_loop: local loop gain of the output stage by double injection at A
 * MACRO, OPENED AT A
 * The top netlist is repeated here with the probe between the node that MC and IB drive
 * and the shunt's gate. Vprobe carries the voltage injection, Iprobe the current injection.
-Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
+Xcore VDD VSS VDD IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
 Xshift VDD VSS F OUT DF csa_shift
 Xout VDD VSS GAIN OUT A AG DF VBO VBC VBB csa_out

@@ -1,5 +1,5 @@
 .subckt csa VDD VSS IN OUT TEST TEST_EN VFB IBIAS
-Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
+Xcore VDD VSS VDD IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
 Xshift VDD VSS F OUT DF csa_shift
 Xout VDD VSS GAIN OUT A A DF VBO VBC VBB csa_out

@@ -1,12 +1,12 @@
-.subckt csa_core VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF
+.subckt csa_core VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF
 
 * INPUT AND FOLD
-XM1A FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ six of 1000/0.5 in weak inversion: VSG near 0.95 V lifts IN for Mf
-XM1B FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XM1C FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XM1D FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XM1E FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
-XM1F FOLD IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1A FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ six of 1000/0.5 in weak inversion: VSG near 0.95 V lifts IN for Mf, source and well on the filtered VDDI
+XM1B FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1C FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1D FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1E FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
+XM1F FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 XMSINK FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9 $ first half of 16 fold-sink units, 100 uA each
 XMSINKB FOLD VBNF SRC VSS sky130_fd_pr__nfet_g5v0d10v5 W=640 L=2 nf=32 AD=92.8 AS=98.6 PD=649.3 PS=689.9
 XRS1 SRC VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.21 $ 4.4 kohm units, 274 ohm in all, so the sink leaves the cascode room at ss_hot

@@ -150,6 +150,7 @@ proc up23 {x y} { via via2 $x $y 0.2; rect metal3 [expr {$x - 0.5}] [expr {$y - 
 proc trunk {x y0 y1} { rect metal3 [expr {$x - 0.5}] $y0 [expr {$x + 0.5}] $y1 }
 
 # FLOORPLAN
+set vddi_x -10.0
 set vdd_x -6.0
 set vss_x -3.0
 set load_y0 12.0
@@ -263,16 +264,21 @@ set y3 [expr {$y2 + $sink_pitch + [get $sink_high ring_y] + 3.6 + [dict get $inp
 set input_low [mos p $input_pmos $input_x $y3]
 set input_high [mos p $input_pmos $input_x [expr {$y3 + $input_pitch}]]
 set pcasc_ring [ring_x $pcasc_pmos]
-set pcasc [mos p $pcasc_pmos [expr {$input_x + $input_ring + 1.3 + $pcasc_ring}] $y3]
-rect nwell 0 [expr {$y3 - [get $input_low ring_y] - 0.475}] [expr {[get $pcasc x] + $pcasc_ring + 0.475}] \
+set well_gap 2.5                        ;# HV n-well spacing is 2.0
+set pcasc [mos p $pcasc_pmos [expr {$input_x + $input_ring + 0.95 + $well_gap + $pcasc_ring}] $y3]
+
+# The input devices sit in a well of their own on VDDI, apart from the cascode's on VDD.
+rect nwell 0 [expr {$y3 - [get $input_low ring_y] - 0.475}] [expr {2 * $input_x}] \
     [expr {$y3 + $input_pitch + [get $input_high ring_y] + 0.475}]
+rect nwell [expr {[get $pcasc x] - $pcasc_ring - 0.475}] [expr {$y3 - [get $pcasc ring_y] - 0.475}] \
+    [expr {[get $pcasc x] + $pcasc_ring + 0.475}] [expr {$y3 + [get $pcasc ring_y] + 0.475}]
 
 set q [expr {[dict get $input_pmos w] / 4.0}]
 foreach dev [list $input_low $input_high] {
     set y [get $dev y]
-    sd_bar $dev 0 [expr {$y + $q - 1}] [expr {$y + $q + 1}] [expr {$vdd_x - 0.5}] $input_x
+    sd_bar $dev 0 [expr {$y + $q - 1}] [expr {$y + $q + 1}] [expr {$vddi_x - 1.5}] $input_x
     ring_vias $dev [expr {$y + $q - 1}] [expr {$y + $q + 1}]
-    up23 $vdd_x [expr {$y + $q}]
+    cut via2 [expr {$vddi_x - 1.2}] [expr {$y + $q - 0.7}] [expr {$vddi_x + 1.2}] [expr {$y + $q + 0.7}]
     sd_bar $dev 1 [expr {$y - $q - 1}] [expr {$y - $q + 1}] $input_x $input_x
     up23 $fold_x [expr {$y - $q}]
 }
@@ -280,8 +286,11 @@ gate_strap $input_low 1 $input_x $input_x
 gate_strap $input_high -1 $input_x $input_x
 set in_y [gate_strap $input_high 1 $input_x $input_x]
 
-# Cascode ring to input ring
-rect metal1 [expr {$input_x + $input_ring}] [expr {$y3 - 8.2}] [expr {[get $pcasc x] - $pcasc_ring}] [expr {$y3 - 7.8}]
+# Cascode ring to a VDD rail in the channel under the input devices
+set pcasc_rail [expr {$y3 - [get $pcasc ring_y] - 2.0}]
+ring_to_rail $pcasc -1 $pcasc_rail
+rect metal2 [expr {$vdd_x - 0.5}] [expr {$pcasc_rail - 0.4}] [expr {[get $pcasc x] + $pcasc_ring + 0.3}] [expr {$pcasc_rail + 0.4}]
+up23 $vdd_x $pcasc_rail
 set q [expr {[dict get $pcasc_pmos w] / 4.0}]
 sd_bar $pcasc 0 [expr {$y3 + $q - 1}] [expr {$y3 + $q + 1}] [get $pcasc x] [expr {$loadd_x + 0.5}]
 up23 $loadd_x [expr {$y3 + $q}]
@@ -292,6 +301,7 @@ set vbpcf_y [gate_strap $pcasc 1 [get $pcasc x] $right_x]
 set q_input [expr {[dict get $input_pmos w] / 4.0}]
 set q_load [expr {[dict get $load_pmos w] / 4.0}]
 trunk $vdd_x [expr {$load_y0 + $q_load - 0.5}] [expr {$y3 + $input_pitch + $q_input + 0.5}]
+rect metal3 [expr {$vddi_x - 1.5}] [expr {$y3 + $q_input - 1}] [expr {$vddi_x + 1.5}] [expr {$y3 + $input_pitch + $q_input + 1}]
 set q_pcasc [expr {[dict get $pcasc_pmos w] / 4.0}]
 trunk $loadd_x [expr {$load_y0 - $q_load - 0.5}] [expr {$y3 + $q_pcasc + 0.5}]
 internal_net LOADD metal3 $loadd_x [expr {$load_y0 - $q_load}]
@@ -419,6 +429,7 @@ rect metal2 [expr {$seg_x - 0.4}] [expr {$array_y - 5.0}] [expr {$seg_x + 0.4}] 
 
 # PORTS
 pin VDD metal3 $vdd_x $y3
+pin VDDI metal3 $vddi_x [expr {$y3 + $q_input + $input_pitch / 2.0}]
 pin VSS metal3 $vss_x $y3
 pin IN metal2 $input_x $in_y
 pin OUT metal3 $out_x [expr {$array_y + 1.5 * $unit_y}]

@@ -19,6 +19,7 @@ N 430 0 470 0 {lab=VBO}
 N 430 20 470 20 {lab=VBC}
 N 430 40 470 40 {lab=VBB}
 N 800 -640 800 -620 {lab=VDD}
+N 860 -640 860 -620 {lab=VDD}
 N 800 -400 800 -380 {lab=VSS}
 N 630 -580 670 -580 {lab=IN}
 N 630 -520 670 -520 {lab=OUT}
@@ -88,6 +89,7 @@ C {devices/lab_pin.sym} 470 20 0 1 {name=l13 lab=VBC}
 C {devices/lab_pin.sym} 470 40 0 1 {name=l14 lab=VBB}
 C {csa_core.sym} 800 -500 0 0 {name=Xcore}
 C {devices/lab_pin.sym} 800 -640 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 860 -640 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 800 -380 0 1 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} 630 -580 0 0 {name=l17 lab=IN}
 C {devices/lab_pin.sym} 630 -520 0 0 {name=l18 lab=OUT}

@@ -13,6 +13,7 @@ L 4 110 -100 110 80 {}
 L 4 -110 80 110 80 {}
 L 4 -110 -100 -110 80 {}
 L 4 0 -120 0 -100 {}
+L 4 60 -120 60 -100 {}
 L 4 0 80 0 100 {}
 L 4 -130 -80 -110 -80 {}
 L 4 -130 -20 -110 -20 {}
@@ -27,6 +28,7 @@ L 4 -130 40 -110 40 {}
 L 4 -130 60 -110 60 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+B 5 57.5 -122.5 62.5 -117.5 {name=VDDI dir=inout}
 B 5 -132.5 -82.5 -127.5 -77.5 {name=IN dir=in}
 B 5 -132.5 -22.5 -127.5 -17.5 {name=OUT dir=in}
 B 5 127.5 -62.5 132.5 -57.5 {name=F dir=out}
@@ -40,6 +42,7 @@ B 5 -132.5 37.5 -127.5 42.5 {name=VBPF dir=in}
 B 5 -132.5 57.5 -127.5 62.5 {name=VBPCF dir=in}
 T {VDD} 0 -97 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 65 0 0 0.2 0.2 {hcenter=true}
+T {VDDI} 60 -97 0 0 0.2 0.2 {hcenter=true}
 T {IN} -105 -86 0 0 0.2 0.2 {}
 T {OUT} -105 -26 0 0 0.2 0.2 {}
 T {F} 105 -66 0 1 0.2 0.2 {}
