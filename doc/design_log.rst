@@ -405,3 +405,21 @@ MIM plate missing from the plane order
   0.262 fF. ``signoff run signoff/csa_core.toml``: SIGNOFF PASS, stray 2.39 fF, 0.230 /
   0.203 / 0.263 % at tt / ss_hot / ff_cold. On the macro at tt the pulse testbench gave
   0.942 mV/fC (0.9417 on the de-embedded netlist) and ``test_mode`` 0.22 % (0.27 %).
+
+Mf's well junctions left out
+----------------------------
+
+- Symptom: the n-well of each of Mf's nine segments, tied to its IN-side terminal (IN, F1 to
+  F8), has a junction to the substrate that neither the schematic nor the extraction holds.
+  Magic's node records give each well 58.24 um2 and 41.14 um, which the kit's n-well diode
+  (``sky130_fd_pr__model__parasitic__diode_pd2nw`` in the combined library, the n-well model
+  with the nwdiode parameters) puts at about 18 fF at 2.4 V reverse.
+- Cause: the kit's Magic tech file extracts no device between an n-well and the substrate,
+  and signoff's LVS reads the GDS with that file. A diode in ``circuit/csa_core.spice`` fails
+  LVS ("0 in the layout, 9 in the schematic"). A diode only in the project's extracted netlist
+  fails the check that this netlist is an extraction of the cell ("9 in the layout, 0 in the
+  schematic"), in ``signoff run --only pex`` and in ``signoff sim`` alike.
+- Fix: none that passes sign-off. The junctions stay out of both netlists.
+- Run: on a copy with the nine diodes in both netlists (LVS failing), ``pulse`` at ss_hot
+  gave a decay of 14.38 us after 100 fC and 18.41 us after a full-scale step, against 14.41
+  and 18.34 us without them.

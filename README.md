@@ -146,6 +146,12 @@ which took a lone unit's whole plate term off. On the corrected one the pulse te
 gives 0.942 mV/fC (0.9417 before) and the test-mode error at tt is 0.22 % (0.27 % before),
 both from `signoff sim signoff/csa.toml BENCH --corner tt --samples 0`.
 
+The n-well junctions of Mf's nine segments (58.24 um2 and 41.14 um each, about 18 fF at
+2.4 V) are in neither the schematic nor the extraction, because the kit's tech file extracts
+no n-well diode and signoff's LVS reads the layout with it. With them added to both
+netlists on a copy, the decay at ss_hot moved from 14.41 to 14.38 us after 100 fC and from
+18.34 to 18.41 us after a full-scale step (`pulse` testbench).
+
 ## Use
 
 | command | what it does |
