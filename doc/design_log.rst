@@ -402,8 +402,11 @@ MIM plate missing from the plane order
   80 % of the plate, which keeps the fringe of its metal4 edge off the margin. The metal4
   joins across the row gap are 0.5 um wide. ``make mim-unit`` extracts both units alone.
 - Run: ``make mim-unit``: kit unit 1.335 fF plate to plate beyond the device, active unit
-  0.262 fF. ``signoff run signoff/csa_core.toml``: SIGNOFF PASS, stray 2.39 fF, 0.230 /
-  0.203 / 0.263 % at tt / ss_hot / ff_cold. On the macro at tt the pulse testbench gave
+  0.262 fF. ``signoff sim signoff/csa_core.toml core_stray`` at the three corners: 2.39 fF,
+  0.230 / 0.203 / 0.263 % at tt / ss_hot / ff_cold, and ``signoff run
+  signoff/csa_core.toml`` passes with its planted fault caught. With the plate shielding but
+  the kit's unit and 3 um joins the figure had been 0.75 / 0.66 / 0.85 %, and with the strip
+  off and narrow joins but the full top contact 0.35 / 0.31 / 0.40 %. On the macro at tt the pulse testbench gave
   0.942 mV/fC (0.9417 on the de-embedded netlist) and ``test_mode`` 0.22 % (0.27 %).
 
 Mf's well junctions left out

@@ -1,8 +1,3 @@
-# The kit's extraction style puts the MIM plate (cap1) last in its plane order, so metal4
-# over metal3 inside a cap_mim_m3_1 is extracted as plate capacitance that the kit's device
-# model already holds. The copy written here moves cap1 between metal3 and metal4, where the
-# plate shields the two metals, and leaves every other line of the kit's file as it is.
-
 proc fail {message} {
     puts stderr "mim_tech: error: $message"
     exit 1
@@ -30,6 +25,10 @@ if {[llength $argv] != 3} {
 lassign $argv kit_tech kit_rc out_dir
 
 # PLANE ORDER
+# The kit puts the MIM plate (cap1) last, so Magic extracts the top plate's metal4 over the
+# bottom plate's metal3 as about 10 fF per unit that the kit's MIM model already holds. The
+# copy puts cap1 between metal3 and metal4, where it shields the two, and keeps every other
+# line of the kit's file.
 set kit_order {dwell well active locali metal1 metal2 metal3 metal4 metal5 metali block comment cap1 cap2}
 set new_order {dwell well active locali metal1 metal2 metal3 cap1 metal4 metal5 metali block comment cap2}
 set lines {}
