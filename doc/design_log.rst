@@ -385,10 +385,9 @@ Model charge gain 0.7 % high
 MIM plate missing from the plane order
 --------------------------------------
 
-- Symptom: an independent reading of the extraction put the stray from IN to TPLATE at about
-  0.43 % of Ctest at tt against the 0.23 to 0.30 % of the de-embedded netlist. With the MIM
-  plate shielding metal4 from metal3, the core as drawn then read 7.76 fF from IN to TPLATE,
-  0.75 / 0.66 / 0.85 % at tt / ss_hot / ff_cold.
+- Symptom: with the MIM plate shielding metal4 from metal3, the core as drawn read 7.76 fF
+  from IN to TPLATE, 0.75 / 0.66 / 0.85 % of Ctest at tt / ss_hot / ff_cold, against the
+  2.72 fF (0.23 to 0.30 %) of the de-embedded netlist.
 - Cause: the kit's Magic tech file orders the MIM plate (cap1) after every metal, so Magic
   extracts the top plate's metal4 over the bottom plate as about 10.5 fF per 11.26 um unit.
   The lone-unit subtraction also took off 0.53 fF of real sidewall from the top plate to the
@@ -406,8 +405,9 @@ MIM plate missing from the plane order
   0.230 / 0.203 / 0.263 % at tt / ss_hot / ff_cold, and ``signoff run
   signoff/csa_core.toml`` passes with its planted fault caught. With the plate shielding but
   the kit's unit and 3 um joins the figure had been 0.75 / 0.66 / 0.85 %, and with the strip
-  off and narrow joins but the full top contact 0.35 / 0.31 / 0.40 %. On the macro at tt the pulse testbench gave
-  0.942 mV/fC (0.9417 on the de-embedded netlist) and ``test_mode`` 0.22 % (0.27 %).
+  off and narrow joins but the full top contact 0.35 / 0.31 / 0.40 %. On the macro at tt the
+  pulse testbench gave 0.942 mV/fC (0.9417 on the de-embedded netlist) and ``test_mode``
+  0.22 % (0.27 %).
 
 Mf's well junctions left out
 ----------------------------
