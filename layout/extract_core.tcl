@@ -20,8 +20,8 @@ proc slurp {path} {
     return $text
 }
 
-# The kit's own tech file gives every MIM unit about 10 fF too much, and nothing else shows
-# it, so the copy from tools/mim_tech.tcl is checked for its plane order.
+# The kit's own tech file gives every MIM unit about 10 fF too much and nothing else would
+# show it, so the copy from tools/mim_tech.tcl is required.
 set handle [open [tech filename] r]
 set first [gets $handle]
 close $handle
