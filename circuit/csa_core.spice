@@ -1,7 +1,7 @@
-.subckt csa_core VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF
+.subckt csa_core VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF
 
 * INPUT AND FOLD
-XM1A FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ six of 1000/0.5 in weak inversion: VSG near 0.95 V lifts IN for Mf
+XM1A FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055 $ six of 1000/0.5 in weak inversion: VSG near 0.95 V lifts IN for Mf, source and well on the filtered VDDI
 XM1B FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 XM1C FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
 XM1D FOLD IN VDDI VDDI sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=0.5 nf=50 AD=145 AS=150.8 PD=1014 PS=1055
