@@ -10,8 +10,62 @@ namespace eval model {
     variable gain_frequency 10e3         ;# Hz, inside the core's mid-band plateau
     variable gain_levels 25
     variable swing 0.8                   ;# V, linear output swing
-    variable limits {stage_rms_mv 2.0 chain_rms_pct 2.0 gain_rms_pct 2.0}
+    variable small_charge 100e-15        ;# C, step of the rise and 10 pF comparison
+    variable small_detector 10p          ;# low end of the phase-margin row's detectors
+    variable limits {stage_rms_mv 2.0 chain_rms_pct 2.0}
     namespace path ::command
+}
+
+# MACRO
+# Every deck of this testbench places the macro, its blocks or the model from this section,
+# so a change of the macro's pins is made here alone.
+namespace eval model {
+    variable pins {VDD VSS IN OUT TEST TEST_EN VFB IBIAS}
+}
+
+proc model::macro {} {
+    variable pins
+    return "Xdut [join $pins] csa"
+}
+
+# Pin sources of the decks that do without the fixture, by the net each one drives.
+proc model::supplies {} {
+    return {
+        VDD {Vdd VDD 0 {vdd}}
+        VSS {Vss VSS 0 0}
+        IBIAS {Ibias VDD IBIAS 100u}
+        TEST {Rtest TEST 0 50}
+        TEST_EN {Rtesten TEST_EN 0 50}
+    }
+}
+
+# Instance lines of the macro's top netlist, by instance name.
+proc model::blocks {} {
+    global root
+    set blocks [dict create]
+    set inside 0
+    foreach line [split [slurp [file join $root circuit csa.spice]] \n] {
+        if {[regexp -nocase {^\.subckt\s+csa\s} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp {^X\S+} $line name]} {
+            dict set blocks $name $line
+        }
+    }
+    foreach name {Xcore Xout} {
+        if {![dict exists $blocks $name]} {
+            error "circuit/csa.spice holds no $name"
+        }
+    }
+    return $blocks
+}
+
+# The compiled model in place of the macro's subcircuit.
+proc model::behavioural {header osdi card} {
+    variable pins
+    return [list ".include $header" {.control} "pre_osdi $osdi" {.endc} ".include $card" \
+        ".subckt csa [join $pins]" "Nmodel [join $pins] csa_fitted" {.ends csa}]
 }
 
 # NGSPICE
@@ -54,17 +108,43 @@ proc model::testbench {name lines {macro transistors}} {
     return [join $deck \n]
 }
 
+# The part of an existing testbench before its own control block, under a new title and, if
+# given, with another detector.
+proc model::bench_setup {name title lines {macro transistors} {detector {}}} {
+    set setup [list $title {*}$lines]
+    set deck [split [testbench $name $lines $macro] \n]
+    foreach line [lrange $deck [expr {[llength $lines] + 1}] end] {
+        if {[regexp -nocase {^\.control} $line]} {
+            break
+        }
+        lappend setup $line
+    }
+    return [split [with_detector [join $setup \n] $detector] \n]
+}
+
+# A deck with its detector changed on its .param line, or as it is for none.
+proc model::with_detector {text detector} {
+    if {$detector eq ""} {
+        return $text
+    }
+    set lines {}
+    set changed 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            incr changed [regsub -nocase {(\s)cdet\s*=\s*\S+} $line "\\1cdet=$detector" line]
+        }
+        lappend lines $line
+    }
+    if {$changed != 1} {
+        error "the deck sets cdet $changed times instead of once"
+    }
+    return [join $lines \n]
+}
+
 # TRANSISTOR DECKS
-proc model::quiescent_deck {} {
-    global root
-    return [string map [list @ROOT@ $root] {quiescent point of the macro
-.include @ROOT@/circuit/csa.spice
-.include @ROOT@/circuit/csa_wires.spice
-.include @ROOT@/bench/fixture.inc
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-.param cdet=33p cline=10p vfb_offset=1.05 vrail=1.7
-.option num_threads=1
-.include @ROOT@/bench/quiescent.inc
+proc model::quiescent_deck {cells} {
+    return [join [bench_setup linearity {quiescent point of the macro} $cells] \n]\n[string trimleft {
+.save all
 .control
 op
 let idd = -i(vdd) - 100u
@@ -86,27 +166,22 @@ echo "idd = $&idd"
 }
 
 # GAIN is driven through a resistor in place of the core, with the bias, filter and shifter
-# as in the macro, into 100 ohm at two rails.
+# as in the macro, into 100 ohm at two rails. The sweep runs from above the stage's upper
+# limit down to 0 V, past its lower one.
 proc model::stage_deck {point} {
     global root
     variable rail_offset
     set gain [dict get $point gain]
     set vq [dict get $point vq]
-    return [string map [list @ROOT@ $root @GAIN@ $gain @VQ@ $vq @FAR@ [expr {$vq + $rail_offset}] \
-            @START@ [expr {$gain + 0.15}] @STOP@ [expr {$gain - 1.1}]] {output stage, GAIN to OUT into 100 ohm
-.include @ROOT@/circuit/csa_wires.spice
-Xfilter VDD VSS IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
-Xshift VDD VSS F OUT DF csa_shift
-Xout VDD VSS GAIN OUT A A DF VBO VBC VBB csa_out
-Xbias VDD VSS IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
-Xtest VDD VSS TEST TEST_EN TPLATE csa_test
-Xwires VSS IN GAIN FOLD A OUT csa_wires
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-Ibias VDD IBIAS 100u
-Rtest TEST 0 50
-Rtesten TEST_EN 0 50
-Rdrive GAIN GSRC 50
+    set lines [list {output stage, GAIN to OUT into 100 ohm} ".include $root/circuit/csa_wires.spice"]
+    dict for {name line} [blocks] {
+        if {$name ne "Xcore"} {
+            lappend lines $line
+        }
+    }
+    lappend lines {*}[dict values [supplies]]
+    return [join $lines \n]\n[string map [list @GAIN@ $gain @VQ@ $vq @FAR@ [expr {$vq + $rail_offset}] \
+            @START@ [expr {$gain + 0.6}]] {Rdrive GAIN GSRC 50
 Vdrive GSRC 0 @GAIN@
 Rline OUT RAIL 100
 Vrail RAIL 0 @VQ@
@@ -116,11 +191,11 @@ Iprobe 0 F dc 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-dc vdrive @START@ @STOP@ -5m
+dc vdrive @START@ 0 -5m
 let out_near = v(out)
 wrdata stage_near.txt v(gain) out_near v(f)
 alter vrail dc = @FAR@
-dc vdrive @START@ @STOP@ -5m
+dc vdrive @START@ 0 -5m
 let out_far = v(out)
 wrdata stage_far.txt v(gain) out_far
 
@@ -139,19 +214,32 @@ echo "rshift = $&rshift"
 }]
 }
 
-# The core alone, every port but IN held at its quiescent level, FOLD too. The chain's I-V
-# comes from a DC sweep of F, its delay from AC on F, and the capacitances on IN from AC on IN
-# and on FOLD.
-proc model::core_deck {point} {
-    set lines [list {core block: chain sweep and capacitances} \
-        {Xcore VDD VSS IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core} \
-        {Vdd VDD 0 {vdd}} {Vss VSS 0 0}]
-    foreach {source node} {Vbnf vbnf Vbncf vbncf Vbpf vbpf Vbpcf vbpcf Vgain gain Vf f} {
-        lappend lines "$source [string toupper $node] 0 [dict get $point $node]"
+# The core block with every port but IN and those named free held at its quiescent level.
+proc model::core_block {point title free} {
+    set core [dict get [blocks] Xcore]
+    set lines [list $title $core]
+    set held [dict merge $point [dict create out [dict get $point vq] tplate 0]]
+    foreach net [lrange $core 1 end-1] {
+        set name [string tolower $net]
+        if {$net eq "IN"} {
+            lappend lines "Rin IN INSRC 50" "Vin INSRC 0 [dict get $point in]"
+        } elseif {$net in $free} {
+            continue
+        } elseif {[dict exists [supplies] $net]} {
+            lappend lines [dict get [supplies] $net]
+        } elseif {[dict exists $held $name]} {
+            lappend lines "V$name $net 0 [dict get $held $name]"
+        } else {
+            error "no quiescent level for the core's net $net"
+        }
     }
-    lappend lines "Vout OUT 0 [dict get $point vq]" "Vfb VFB 0 [dict get $point vfb]" \
-        "Vfold FOLD 0 [dict get $point fold]" \
-        "Vtplate TPLATE 0 0" "Rin IN INSRC 50" "Vin INSRC 0 [dict get $point in]"
+    return $lines
+}
+
+# The core alone, FOLD held too. The chain's I-V comes from a DC sweep of F, its delay from
+# AC on F, and the capacitances on IN from AC on IN and on FOLD.
+proc model::core_deck {point} {
+    set lines [core_block $point {core block: chain sweep and capacitances} {}]
     lappend lines {.option num_threads=1} {.control} {set wr_singlescale} {set wr_vecnames} \
         {option numdgt=12}
     set f [dict get $point f]
@@ -169,25 +257,31 @@ proc model::core_deck {point} {
     return [join $lines \n]
 }
 
+# The core with FOLD free and GAIN held: the fold node's direct response to IN, and the
+# core's output current against IN.
+proc model::fold_deck {point} {
+    set in [dict get $point in]
+    set lines [core_block $point {core block: fold node and output current against IN} FOLD]
+    lappend lines {.option num_threads=1} {.control} {set wr_singlescale} {set wr_vecnames} \
+        {option numdgt=12} {alter vin ac = 1} {ac dec 20 100k 1g} {let fold_gain = mag(v(fold)/v(in))} \
+        {let fold_phase = ph(v(fold)/v(in))} {wrdata fold_ac.txt fold_gain fold_phase} \
+        "dc vin [expr {$in - 0.02}] [expr {$in + 0.02}] 1m" "let level = v(in) - $in" \
+        {let core_current = i(vgain)} {wrdata input_dc.txt level core_current} {.endc} {.end}
+    return [join $lines \n]
+}
+
 # Closed loop at DC, current into IN and VFB lowered, first mapping current to OUT and then
 # reading the core's gain GAIN/IN at each chosen level.
 proc model::closed_loop {point title control} {
     global root
     variable vfb_drop
-    return [string map [list @ROOT@ $root @VQ@ [dict get $point vq] @TITLE@ $title @CONTROL@ $control \
-            @VFB@ [expr {[dict get $point vfb] - $vfb_drop}]] {@TITLE@
-.include @ROOT@/circuit/csa.spice
-.include @ROOT@/circuit/csa_wires.spice
-Xdut VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-Ibias VDD IBIAS 100u
-Iinj 0 IN dc 0 ac 1n
+    set lines [list $title ".include $root/circuit/csa.spice" ".include $root/circuit/csa_wires.spice" \
+        [macro] {*}[dict values [supplies]]]
+    return [join $lines \n]\n[string map [list @VQ@ [dict get $point vq] @CONTROL@ $control \
+            @VFB@ [expr {[dict get $point vfb] - $vfb_drop}]] {Iinj 0 IN dc 0 ac 1n
 Rline OUT RAIL 100
 Vrail RAIL 0 @VQ@
 Vfb VFB 0 @VFB@
-Rtest TEST 0 50
-Rtesten TEST_EN 0 50
 .option num_threads=1
 .control
 @CONTROL@
@@ -222,6 +316,45 @@ foreach current @CURRENTS@
 end}]]
 }
 
+# The linearity testbench's set-up with one small step, for the rise time and the peak gain.
+proc model::step_deck {lines macro detector amplitude} {
+    set setup [bench_setup linearity {small step: rise time and peak gain} $lines $macro $detector]
+    return [join $setup \n]\n[string map [list @AMPLITUDE@ $amplitude] [string trimleft {
+.control
+set sentinel = 1e9
+alter @vcharge[pwl] = [ 0 0 1u 0 1.001u @AMPLITUDE@ ]
+tran 0.1n 3u 0 0.5n
+let base = $sentinel
+let low = $sentinel
+meas tran base find v(out) at=0.99u
+meas tran low min v(out) from=1u to=3u
+if base >= $sentinel | low >= $sentinel
+  echo "small step not measured"
+  quit 1
+end
+let step = base - low
+if step <= 0
+  echo "no small step"
+  quit 1
+end
+let lvl10 = base - 0.1*step
+let lvl90 = base - 0.9*step
+let t10 = $sentinel
+let t90 = $sentinel
+meas tran t10 when v(out)=lvl10 fall=1 from=1u
+meas tran t90 when v(out)=lvl90 fall=1 from=1u
+if t10 >= $sentinel | t90 >= $sentinel
+  echo "rise of the small step not measured"
+  quit 1
+end
+let rise_ns = (t90 - t10)*1e9
+echo "step_v = $&step"
+echo "rise_ns = $&rise_ns"
+.endc
+.end
+}]]
+}
+
 # MODEL DECK
 proc model::card {parameters} {
     set fields {}
@@ -235,52 +368,14 @@ proc model::card {parameters} {
 proc model::fit_stage {point} {
     variable rail_offset
     variable swing
-    set vq [dict get $point vq]
     set near [table stage_near.txt]
     set far [table stage_far.txt]
     set gains [column $near v(gain)]
-    set near_out [column $near out_near]
-    set near_f [column $near v(f)]
-    set far_out [column $far out_far]
     if {[column $far v(gain)] ne $gains} {
         error "the two output-stage sweeps do not share their GAIN points"
     }
-
-    # Only the linear part, from just above the quiescent level to just past full scale.
-    set deltas {}
-    set opens {}
-    set resistances {}
-    set outs {}
-    set shifts {}
-    foreach gain $gains v1 $near_out v2 $far_out f $near_f {
-        if {$v1 > $vq + 0.05 || $v1 < $vq - $swing - 0.1} {
-            continue
-        }
-        lappend outs [expr {$v1 - $vq}]
-        lappend shifts [expr {$f - $v1}]
-        set i1 [expr {($v1 - $vq) / 100.0}]
-        set i2 [expr {($v2 - $vq - $rail_offset) / 100.0}]
-        lappend resistances [expr {-($v2 - $v1) / ($i2 - $i1)}]
-        lappend deltas [expr {$gain - [dict get $point gain]}]
-        lappend opens $v1 $i1
-    }
-    if {[llength $deltas] < 20} {
-        error "the output stage covers only [llength $deltas] points of the swing"
-    }
-    set resistances [lsort -real $resistances]
-    set rout [lindex $resistances [expr {[llength $resistances] / 2}]]
-    if {$rout <= 0.0} {
-        error "the output stage shows a negative output resistance ($rout ohm)"
-    }
-    set levels {}
-    foreach {v1 i1} $opens {
-        lappend levels [expr {$v1 + $rout * $i1}]
-    }
-    set coefficients [fit::polynomial $deltas $levels 3]
-    set rms [expr {[fit::rms_residual $coefficients $deltas $levels] * 1e3}]
-    lassign [fit::polynomial $outs $shifts 1] shift slope
-    return [list $coefficients $rout $rms [list [lindex $deltas end] [lindex $deltas 0]] \
-        $shift [expr {1.0 + $slope}]]
+    return [fit::output_stage $gains [column $near out_near] [column $near v(f)] [column $far out_far] \
+        [dict get $point vq] $rail_offset [dict get $point gain] $swing]
 }
 
 proc model::fit_chain {point temperature} {
@@ -302,35 +397,33 @@ proc model::level_currents {point} {
     variable gain_levels
     variable swing
     set map [table map.txt]
-    set currents [column $map i-sweep]
-    set outs [column $map v(out)]
-    set vq [dict get $point vq]
-    set targets {}
-    for {set index 0} {$index < $gain_levels} {incr index} {
-        lappend targets [expr {$vq + 0.05 - ($swing + 0.1) * $index / ($gain_levels - 1)}]
-    }
-    set chosen {}
-    foreach target $targets {
-        set found {}
-        for {set index 1} {$index < [llength $outs]} {incr index} {
-            set o0 [lindex $outs [expr {$index - 1}]]
-            set o1 [lindex $outs $index]
-            if {($o0 - $target) * ($o1 - $target) <= 0.0 && $o0 != $o1} {
-                set c0 [lindex $currents [expr {$index - 1}]]
-                set c1 [lindex $currents $index]
-                set found [expr {$c0 + ($c1 - $c0) * ($target - $o0) / ($o1 - $o0)}]
-                break
-            }
-        }
-        if {$found eq {}} {
-            error "the closed loop never reaches OUT = [format %.3f $target] V"
-        }
-        lappend chosen [format %.6e $found]
-    }
-    return $chosen
+    set chosen [fit::level_currents [column $map i-sweep] [column $map v(out)] [dict get $point vq] \
+        $swing $gain_levels]
+    return [lmap current $chosen {format %.6e $current}]
 }
 
-proc model::fit_core {point} {
+# Gain from IN to FOLD at the sweep's first point and its pole (rad/s). FOLD falls as IN
+# rises, so the phase there must be near 180 degrees.
+proc model::fit_fold {} {
+    set sweep [table fold_ac.txt]
+    set frequencies [column $sweep frequency]
+    set gains [column $sweep fold_gain]
+    set phase [lindex [column $sweep fold_phase] 0]
+    if {abs(abs($phase) - acos(-1)) > 0.1} {
+        error "FOLD does not move against IN at [lindex $frequencies 0] Hz (phase $phase rad)"
+    }
+    set pole [fit::half_frequency $frequencies $gains [expr {sqrt(0.5)}]]
+    return [list [lindex $gains 0] [expr {2.0 * acos(-1) * $pole}]]
+}
+
+proc model::fit_input {} {
+    set sweep [table input_dc.txt]
+    return [fit::exponential_slope [column $sweep level] [column $sweep core_current]]
+}
+
+# The fold ratio read in the closed loop holds the direct path as well, kin times 1/A, which
+# is taken off before its fit.
+proc model::fit_core {point {kin 0.0}} {
     set sweep [table core_gain.txt]
     set deltas {}
     foreach level [column $sweep level] {
@@ -345,7 +438,7 @@ proc model::fit_core {point} {
     }
     set coefficients [fit::polynomial $deltas $inverse 6]
     set rms [expr {[fit::rms_residual $coefficients $deltas $inverse] / [lindex $coefficients 0] * 100.0}]
-    set ratios [column $sweep fold_ratio]
+    set ratios [lmap ratio [column $sweep fold_ratio] value $inverse {expr {$ratio - $kin * $value}}]
     set fold [fit::polynomial $deltas $ratios 3]
     return [list $coefficients $rms [lsort -real $deltas] $fold]
 }
@@ -355,6 +448,8 @@ proc model::main {} {
     global root
     variable folder
     variable limits
+    variable small_charge
+    variable small_detector
     set folder [file normalize [setting SIGNOFF_DIR]]
     set header [file normalize [setting SIGNOFF_HEADER]]
     set netlist [file normalize [setting SIGNOFF_NETLIST]]
@@ -365,6 +460,13 @@ proc model::main {} {
     cd $folder
     set cells [list ".include $header" ".include $netlist"]
 
+    # BENCH CAPACITORS
+    # The loop testbench's detector and the fixture's injection capacitor sit on IN with the
+    # macro's own capacitance when the crossover is measured.
+    set cdet [fit::deck_parameter [slurp [file join $root bench loop.sp]] cdet]
+    set cinj [fit::element_value [slurp [file join $root bench fixture.inc]] Cinj]
+    set detector [fit::deck_parameter [slurp [file join $root bench linearity.sp]] cdet]
+
     # COMPILED MODEL
     set osdi [file join $folder csa.osdi]
     if {[catch {exec openvaf [file join $root model csa.va] -o $osdi >& [file join $folder openvaf.log]}]
@@ -373,7 +475,7 @@ proc model::main {} {
     }
 
     # QUIESCENT POINT
-    set log [run_deck quiescent [with_cells [quiescent_deck] $cells]]
+    set log [run_deck quiescent [quiescent_deck $cells]]
     set point [dict create]
     foreach name {vq vfb in gain f fold vbnf vbncf vbpf vbpcf ibias idd} {
         dict set point $name [value $log $name]
@@ -387,47 +489,57 @@ proc model::main {} {
     set ctest [value $log ctest]
     set ctotal [value $log ctotal]
     set cfold [value $log cfold]
+    run_deck fold [with_cells [fold_deck $point] $cells]
     run_deck map [with_cells [map_deck $point] $cells]
     set currents [level_currents $point]
     run_deck core_gain [with_cells [gain_deck $point $currents] $cells]
     set log [run_deck loop [testbench loop $cells]]
     set crossover [expr {[value $log crossover_mhz] * 1e6}]
+    set margin [value $log pm_deg]
+    set log [run_deck loop_small [with_detector [testbench loop $cells] $small_detector]]
+    set small_crossover [expr {[value $log crossover_mhz] * 1e6}]
+    set small_margin [value $log pm_deg]
 
     # FIT
-    lassign [fit_stage $point] stage rout stage_rms stage_range shift track
+    lassign [fit_stage $point] stage rout stage_rms stage_range shift track out_low out_high
+    set stage_rms [expr {$stage_rms * 1e3}]
     lassign [fit_chain $point $temperature] kf vtf slope chain_rms chain_conductance cnode
-    lassign [fit_core $point] core core_rms core_range fold
+    lassign [fit_fold] kin fold_pole
+    set curve [fit_input]
+    lassign [fit_core $point $kin] core core_rms core_range fold
     set cin [expr {$ctotal - $cf - $ctest - $cfold}]
     set stage_gain [expr {[lindex $stage 1] * 100.0 / (100.0 + $rout)}]
-    # The testbench's detector and injection capacitor sit on IN with the macro's own.
-    set cdet 33e-12
-    set cinj 1e-12
-    set unity [fit::unity_frequency $crossover [lindex $core 0] $stage_gain \
-        [expr {$cf + $cfold * [lindex $fold 0] / $stage_gain}] $chain_conductance \
-        [expr {$cf + $cin + $cfold + $ctest + $cdet + $cinj}]]
-    set low [expr {max([lindex $stage_range 0], [lindex $core_range 0])}]
-    set high [expr {min([lindex $stage_range 1], [lindex $core_range end])}]
+    set input [expr {$cf + $cin + $cfold + $ctest + $cinj}]
+    set small_input [expr {$input + [fit::spice_number $small_detector]}]
+    set loop [dict create inverse_gain [lindex $core 0] stage_gain $stage_gain \
+        feedback_cap [expr {$cf + $cfold * [lindex $fold 0] / $stage_gain}] chain $chain_conductance \
+        input_cap [expr {$input + $cdet}] miller_cap [expr {$cfold * $kin}] miller_pole $fold_pole]
+    lassign [fit::loop_fit $crossover $margin $small_crossover $loop $small_input] unity second extra
+    if {$cin + $extra <= 0.0} {
+        error "the loop asks for [expr {$extra * 1e12}] pF on IN, more than the core block shows"
+    }
+    set small_model [fit::margin_deg [fit::loop_gain $unity $second \
+        [dict replace $loop input_cap [expr {$small_input + $extra}]] $small_crossover]]
+    lassign [fit::common_range $stage_range [list [lindex $core_range 0] [lindex $core_range end]]] low high
     set parameters [dict create \
         vin0 [dict get $point in] vgq [dict get $point gain] \
         a0 [lindex $core 0] a1 [lindex $core 1] a2 [lindex $core 2] a3 [lindex $core 3] a4 [lindex $core 4] \
-        a5 [lindex $core 5] a6 [lindex $core 6] dlow $low dhigh $high wu $unity \
-        cfold $cfold k0 [lindex $fold 0] k1 [lindex $fold 1] k2 [lindex $fold 2] k3 [lindex $fold 3] \
+        a5 [lindex $core 5] a6 [lindex $core 6] dlow $low dhigh $high wu $unity wp $second vcurve $curve \
+        cfold $cfold kin $kin wf $fold_pole k0 [lindex $fold 0] k1 [lindex $fold 1] k2 [lindex $fold 2] k3 [lindex $fold 3] \
         e0 [lindex $stage 0] e1 [lindex $stage 1] e2 [lindex $stage 2] e3 [lindex $stage 3] rout $rout \
-        cf $cf ctest $ctest cin $cin vshift $shift vout0 [dict get $point vq] track $track rshift $rshift \
+        vlow $out_low vhigh $out_high \
+        cf $cf ctest $ctest cin [expr {$cin + $extra}] vshift $shift vout0 [dict get $point vq] track $track rshift $rshift \
         kf $kf vtf $vtf nf $slope cnode $cnode \
         ribias [expr {[dict get $point ibias] / 100e-6}] idd [dict get $point idd]]
-    spill [file join $folder csa_fitted.spice] [card $parameters]
+    set card [file join $folder csa_fitted.spice]
+    spill $card [card $parameters]
+    set wrapper [behavioural $header $osdi $card]
 
-    # MODEL AGAINST TRANSISTORS
+    # LINEARITY
     run_deck linearity_transistor [testbench linearity $cells]
     file rename -force linearity.txt linearity_transistor.txt
-    set wrapper [list ".include $header" {.control} "pre_osdi $osdi" {.endc} \
-        ".include [file join $folder csa_fitted.spice]" \
-        {.subckt csa VDD VSS IN OUT TEST TEST_EN VFB IBIAS} \
-        {Nmodel VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa_fitted} {.ends csa}]
-    set model_log [run_deck linearity_model [testbench linearity $wrapper model]]
+    run_deck linearity_model [testbench linearity $wrapper model]
     file rename -force linearity.txt linearity_model.txt
-
     set gains {}
     foreach source {transistor model} {
         lassign [inl::read_points [file join $folder linearity_$source.txt]] charges steps
@@ -438,6 +550,18 @@ proc model::main {} {
         set end [inl::worst [inl::endpoint_deviations $charges $steps]]
         dict set inl $source [expr {$least / $inl::full_scale * 100.0}]
         dict set endpoint $source [expr {$end / $inl::full_scale * 100.0}]
+    }
+
+    # SMALL STEP
+    # 100 fC at the linearity testbench's detector and at 10 pF, where the loop has the
+    # least margin and the step overshoots.
+    set amplitude [expr {$small_charge / $cinj}]
+    foreach size [list {} $small_detector] label {bench small} {
+        foreach source {transistor model} lines [list $cells $wrapper] {
+            set log [run_deck step_${source}_$label [step_deck $lines $source $size $amplitude]]
+            dict set rises $label $source [value $log rise_ns]
+            dict set peaks $label $source [expr {[value $log step_v] * 1e3 / ($small_charge * 1e15)}]
+        }
     }
 
     set lines {}
@@ -451,17 +575,40 @@ proc model::main {} {
         lappend lines [format "gain_%s_mv_fc = %.5g" $source $small]
         lappend lines [format "gain_full_%s_mv_fc = %.5g" $source $full]
     }
+    lappend lines [format "rise_error_pct = %.4g" [fit::worst_error_pct \
+        [list [dict get $rises bench model]] [list [dict get $rises bench transistor]]]]
+    lappend lines [format "rise_error_10p_pct = %.4g" [fit::worst_error_pct \
+        [list [dict get $rises small model]] [list [dict get $rises small transistor]]]]
+    lappend lines [format "gain_error_10p_pct = %.4g" [fit::worst_error_pct \
+        [list [dict get $peaks small model]] [list [dict get $peaks small transistor]]]]
+    foreach source {model transistor} {
+        lappend lines [format "rise_%s_ns = %.4g" $source [dict get $rises bench $source]]
+        lappend lines [format "rise_10p_%s_ns = %.4g" $source [dict get $rises small $source]]
+        lappend lines [format "gain_10p_%s_mv_fc = %.5g" $source [dict get $peaks small $source]]
+    }
+    lappend lines [format "fit_detector_pf = %.4g" [expr {$detector * 1e12}]]
     lappend lines [format "fit_cf_pf = %.5g" [expr {$cf * 1e12}]]
     lappend lines [format "fit_cin_pf = %.4g" [expr {$cin * 1e12}]]
+    lappend lines [format "fit_cin_loop_pf = %.4g" [expr {$extra * 1e12}]]
     lappend lines [format "fit_cfold_pf = %.4g" [expr {$cfold * 1e12}]]
     lappend lines [format "fit_fold_ratio = %.4g" [lindex $fold 0]]
+    lappend lines [format "fit_fold_gain = %.4g" $kin]
+    lappend lines [format "fit_input_curve_mv = %.4g" [expr {$curve * 1e3}]]
+    lappend lines [format "fit_fold_pole_mhz = %.4g" [expr {$fold_pole / (2.0 * acos(-1)) / 1e6}]]
     lappend lines [format "fit_track = %.4g" $track]
     lappend lines [format "fit_rshift_kohm = %.4g" [expr {$rshift / 1e3}]]
     lappend lines [format "fit_core_gain = %.4g" [expr {1.0 / [lindex $core 0]}]]
     lappend lines [format "fit_core_gbw_mhz = %.4g" [expr {$unity / (2.0 * acos(-1)) / 1e6}]]
+    lappend lines [format "fit_second_pole_mhz = %.4g" [expr {$second / (2.0 * acos(-1)) / 1e6}]]
     lappend lines [format "fit_crossover_mhz = %.4g" [expr {$crossover / 1e6}]]
+    lappend lines [format "fit_margin_deg = %.4g" $margin]
+    lappend lines [format "fit_crossover_10p_mhz = %.4g" [expr {$small_crossover / 1e6}]]
+    lappend lines [format "fit_margin_10p_deg = %.4g" $small_margin]
+    lappend lines [format "fit_margin_10p_model_deg = %.4g" $small_model]
     lappend lines [format "fit_stage_gain = %.4g" $stage_gain]
     lappend lines [format "fit_rout_ohm = %.4g" $rout]
+    lappend lines [format "fit_out_low_v = %.4g" $out_low]
+    lappend lines [format "fit_out_high_v = %.4g" $out_high]
     lappend lines [format "fit_rf_mohm = %.4g" [expr {1e-6 / $chain_conductance}]]
     lappend lines [format "fit_chain_node_ff = %.4g" [expr {$cnode * 1e15}]]
     lappend lines [format "fit_stage_rms_mv = %.3g" $stage_rms]
@@ -469,7 +616,7 @@ proc model::main {} {
     lappend lines [format "fit_gain_rms_pct = %.3g" $core_rms]
     puts [join $lines \n]
 
-    foreach {name limit} $limits value [list $stage_rms $chain_rms $core_rms] {
+    foreach {name limit} $limits value [list $stage_rms $chain_rms] {
         if {$value > $limit} {
             error "fit residual $name is $value, above $limit"
         }

@@ -21,7 +21,9 @@ Unless a line says otherwise, every figure on this page comes from one run of
 ``signoff run signoff/csa.toml`` on the macro with the amplifier core drawn and extracted
 (``build/extracted/csa_core_sim.spice``, made by ``make extract``) and the other five blocks as
 schematics with estimated wire loads. The rows marked *model* come from the Verilog-A model,
-fitted in the same run from block simulations of that macro. The corners are those of
+fitted in the same run from block simulations of that macro. Since the model gained its second
+pole, the *model* rows come from ``signoff sim signoff/csa.toml model`` at tt, ss_hot and
+ff_cold, and are blank at the two corners that were not run. The corners are those of
 ``signoff/csa.limits.toml``:
 
 .. list-table::
@@ -249,11 +251,11 @@ is listed. A figure in bold misses its limit.
      - ``test_mode``
    * - INL, 0 to -0.8 V into 100 ohm, least-squares line (%)
      - at most 0.2
-     - 0.015
-     - 0.062
-     - 0.006
-     - 0.023
-     - 0.025
+     - 0.017
+     - 0.066
+     - 0.008
+     -
+     -
      - ``model``, *model*
    * - quiescent power (mW)
      - at most 20
@@ -265,11 +267,11 @@ is listed. A figure in bold misses its limit.
      - ``power``
    * - model against transistors, charge gain (%)
      - at most 2
-     - 0.008
-     - 0.012
-     - 0.010
-     - 0.015
-     - 0.007
+     - 0.042
+     - 0.63
+     - 0.050
+     -
+     -
      - ``model``, *model*
    * - output-stage loop margin, line 0 to 20 pF (deg)
      - at least 45
@@ -345,11 +347,11 @@ is listed. A figure in bold misses its limit.
      - ``linearity``
    * - model INL against transistor INL (%)
      - at most 0.05
-     - 0.002
-     - 0.003
-     - 0.002
-     - 0.004
-     - 0.002
+     - 0.0002
+     - 0.0011
+     - 0.0004
+     -
+     -
      - ``model``, *model*
    * - VFB level (V)
      - 0.1 to 3.05
@@ -509,9 +511,86 @@ testbench writes them as a ``.model csa_fitted csa`` card into its run folder
     Nmacro VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa_fitted
 
 The model holds the core's gain and fold feedback against level, the output stage's transfer
-into 100 ohm, the discharge chain as nine nonlinear segments, Cf, Ctest and the test switch.
-It has no noise, no supply rejection and no start-up, and its supply current is a constant.
-How each part is fitted is in ``doc/architecture.rst``.
+into 100 ohm and its limits, the discharge chain as nine nonlinear segments, Cf, Ctest and the
+test switch. The main loop has two poles: the core's own and one that stands for the fold
+node, the follower and the shifter together. Both are fitted so that the crossover and phase
+margin of ``loop`` at 33 pF are those of the transistors. FOLD also falls about 3.8 times as
+far as IN rises, up to a pole of 130 to 180 MHz, which multiplies the input device's
+gate-drain capacitance in the loop's band. The model carries that path, and the capacitance on
+IN is trimmed so that the crossover of ``loop`` at 10 pF comes out right as well. How each part
+is fitted is in ``doc/architecture.rst``.
+
+The model is valid under these conditions:
+
+- a detector of 10 to 33 pF, with the line as the testbenches load it (100 ohm to a rail at
+  the quiescent OUT, 10 pF)
+- charges from zero to full scale (about 0.85 pC at tt)
+- beyond full scale, OUT is held at the output stage's limits into the line, 0.077 to
+  1.597 V at tt, but the core is not limited, so the recovery from an overload is not modelled
+- no noise, no supply rejection and no start-up, and the supply current is a constant
+
+The model against the transistors, from ``signoff sim signoff/csa.toml model --corner
+CORNER`` on the macro with the extracted core. ss_cold and fs_hot were not run with this
+version of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - rise time, 100 fC, 33 pF, model / transistors (ns)
+     -
+     - 15.98 / 15.52
+     - 15.90 / 14.78
+     - 16.30 / 16.02
+   * - rise-time error, 33 pF (%)
+     - at most 10
+     - 3.0
+     - 7.5
+     - 1.7
+   * - peak gain, 100 fC, 10 pF, model / transistors (mV/fC)
+     -
+     - 0.986 / 0.962
+     - 0.897 / 0.880
+     - 1.094 / 1.080
+   * - peak-gain error, 10 pF (%)
+     - at most 2
+     - **2.5**
+     - 1.9
+     - 1.3
+   * - charge-gain error, 100 fC and full scale, 33 pF (%)
+     - at most 2
+     - 0.042
+     - 0.63
+     - 0.050
+   * - rise-time error, 10 pF (%)
+     -
+     - 26
+     - 23
+     - 21
+   * - core-gain fit residual, RMS of 1/A (%)
+     - at most 2
+     - 0.012
+     - 0.17
+     - 0.007
+   * - phase margin at 10 pF, model / transistors (deg)
+     -
+     - 66.3 / 65.0
+     - 62.1 / 61.3
+     - 71.0 / 69.8
+
+The one-pole model it replaced was 53 % slow at 33 pF at ss_hot and 27 % at ff_cold, and
+could not overshoot. Its peak gain at 10 pF was 5.0 % low at ss_hot and agreed within 0.01 %
+at ff_cold (the new step decks in plain ngspice on the old model's cards from the same
+corners, not run at tt). The transistors damp a 100 fC step at 10 pF better
+than a two-pole loop of the same crossover and margin, so the model's peak there is 1.3 to
+2.5 % high and its rise 21 to 26 % slow. Part of that damping comes from the output stage's
+local loop as it sinks the line's current, which the model holds as a static transfer. The 10 pF row is pending for this reason
+(``doc/design_log.rst``).
 
 Production test
 ---------------

@@ -379,3 +379,51 @@ Model charge gain 0.7 % high
   OUT and the shifter's source resistance. The model carries all three.
 - Run: model testbench at the five corners. Gain error 0.007 to 0.015 %, INL within 0.004 %
   of the transistors' (``signoff run signoff/csa.toml``).
+
+Model chain singular at the first operating point
+-------------------------------------------------
+
+- Symptom: once the model's output was limited to the stage's swing, ngspice reported a
+  singular matrix at an inner node of the model's discharge chain in the first operating
+  point of the linearity testbench, and the model testbench stopped on it.
+- Cause: Newton starts from 0 V on every node. OUT then sits at the lower limit, every
+  segment of the chain is off, and the eight inner nodes carry no conductance. Before the
+  limit, the first step drove OUT far enough to turn the chain on.
+- Fix: 1 pS across each segment of the model's chain, which leaves the DC point unchanged.
+- Run: ``signoff sim`` of the model testbench at tt.
+
+Model loop at 10 pF
+-------------------
+
+- Symptom: with the second pole and the unity-gain frequency fitted to the crossover and
+  margin of ``loop`` at 33 pF, the model's loop gain at 10 pF read about 1.2 dB above the
+  transistors' at 10 MHz, and its peak gain after 100 fC at 10 pF was 4.6 % high at tt.
+- Cause: FOLD falls 3.85 times as far as IN rises (tt), up to a pole near 151 MHz, so the
+  input device's 1.48 pF from IN to FOLD acts as about 7 pF on IN in the loop's band. The
+  core block holds FOLD and cannot show it.
+- Fix: the core block runs again with FOLD free, and the model carries that gain and pole on
+  the fold charge. ``loop`` runs at 10 pF as well, and the remaining difference goes into IN's
+  capacitance (-1.6 pF at tt, -1.4 pF at ss_hot).
+- Run: ``signoff sim`` of the model testbench at tt, and ``loop`` at 10 pF in plain ngspice
+  on the same run folder (crossover 29.4 MHz, margin 65.1 degrees).
+
+Model peak gain at 10 pF
+------------------------
+
+- Symptom: with the loop fitted at both detectors (10 pF margin 66.3 degrees against the
+  transistors' 65.0 at tt), the model's peak gain after 100 fC at 10 pF is still 2.5 % above
+  the transistors' at tt, and its rise there is 26 % slow. At ss_hot the 33 pF charge gain
+  reads 0.63 % high, where the one-pole model had read 0.012 %.
+- Cause: the transistors' step is better damped than a two-pole loop of the same crossover
+  and margin. At 10 pF and tt their overshoot falls from 3.4 % at 10 fC to 1.6 % at 100 fC,
+  while the model's stays near 4.3 %, so part of it is a large-signal effect. At 10 fC the
+  model's peak is 0.9 % above the transistors'. With the line's 100 ohm raised to 1 Mohm the
+  transistors' 100 fC and 10 fC steps agree within 0.1 %, so the large-signal part comes
+  from the output stage sinking the line's current (about 0.95 mA for 100 fC), whose local
+  loop the model holds as a static transfer. The input device's exponential was added to the
+  model (its slope fitted from the core block) and moves the model's peak by 0.1 % only.
+- Fix: none yet. The output stage needs its local loop in the model, fitted against the
+  load current. The ``model_agreement_10p`` row is pending.
+- Run: ``signoff sim`` of the model testbench at tt and ss_hot. The 10 fC steps and the run
+  without the line are the testbench's step decks at tt in plain ngspice, with the charge
+  divided by ten or a copy of the fixture.

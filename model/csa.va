@@ -1,11 +1,14 @@
 // Behavioural model of the csa charge-sensitive preamplifier, parameters fitted per corner.
+// Valid for a detector of 10 to 33 pF and the line as the testbenches load it (100 ohm to a
+// rail at the quiescent OUT, 10 pF). Beyond the fitted swing OUT is held at the output
+// stage's limits, but the core is not, so the recovery from an overload is not modelled.
 `include "constants.vams"
 `include "disciplines.vams"
 
 module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
     inout VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS;
     electrical VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS;
-    electrical gain, f, tplate;
+    electrical lag, gain, drive, f, tplate;
     electrical m1, m2, m3, m4, m5, m6, m7, m8;
 
     // CORE
@@ -21,7 +24,11 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
     parameter real dlow = -1.0;          // V, fitted range of GAIN about vgq
     parameter real dhigh = 0.1;
     parameter real wu = 4.7e9 from (0:inf);    // rad/s, unity-gain frequency of the core
+    parameter real wp = 2e8 from (0:inf);      // rad/s, second pole of the main loop
+    parameter real vcurve = 0.034 from (0:inf);  // V, exponential slope of the core's current against IN
     parameter real cfold = 1.5e-12 from [0:inf);   // IN to the fold node, mostly the input device
+    parameter real kin = 0.0 from [0:inf);     // fold node against IN, direct
+    parameter real wf = 1e9 from (0:inf);      // rad/s, pole of the fold node
     parameter real k0 = 5e-3;            // fold node against GAIN, small-signal
     parameter real k1 = 0.0;             // 1/V
     parameter real k2 = 0.0;             // 1/V^2
@@ -33,6 +40,9 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
     parameter real e2 = 0.0;
     parameter real e3 = 0.0;
     parameter real rout = 1.0 from (0:inf);     // ohm
+    parameter real vlow = 0.1;           // V, lowest OUT of the stage into the line
+    parameter real vhigh = 1.55;         // V, highest OUT, the follower's current into the line
+    parameter real vknee = 5e-3 from (0:inf);  // V, width of the knee at either limit
 
     // FEEDBACK AND INPUT
     parameter real cf = 1.04e-12 from (0:inf);
@@ -48,6 +58,7 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
     parameter real vtf = 1.0;            // V
     parameter real nf = 1.3 from (0:inf);
     parameter real cnode = 20e-15 from [0:inf);
+    parameter real gmin = 1e-12 from [0:inf);  // S across each segment
 
     // TEST SWITCH, PINS AND SUPPLY
     parameter real ron = 300 from (0:inf);
@@ -55,7 +66,7 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
     parameter real ribias = 15e3 from (0:inf);
     parameter real idd = 3.0e-3 from [0:inf);
 
-    real d, dclip, inverse_gain, veq, vopen, fold_ratio, vfold;
+    real d, dclip, inverse_gain, veq, vopen, vfloor, vclip, fold_ratio, vfold;
     real phi, kseg, enable;
     real u0, u1, u2, u3, u4, u5, u6, u7, u8, u9;
 
@@ -73,6 +84,18 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
         end
     endfunction
 
+    // Smooth max(x, 0) over a knee of the given width.
+    analog function real softplus;
+        input x, width;
+        real x, width;
+        begin
+            if (x / width > 40)
+                softplus = x;
+            else
+                softplus = width * ln(1 + exp(x / width));
+        end
+    endfunction
+
     analog begin
         // CORE
         // The inverse gain is fitted as a polynomial in GAIN and integrated to the input
@@ -83,19 +106,31 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
         veq = vin0 - dclip * (a0 + dclip * (a1 / 2 + dclip * (a2 / 3 + dclip * (a3 / 4
               + dclip * (a4 / 5 + dclip * (a5 / 6 + dclip * a6 / 7))))))
               - inverse_gain * (d - dclip);
-        I(gain, VSS) <+ V(IN, VSS) - veq;
+        // The input device is in weak inversion, so the core's current follows IN exponentially.
+        I(gain, VSS) <+ vin0 + vcurve * (1 - exp(-(V(lag, VSS) - vin0) / vcurve)) - veq;
         I(gain, VSS) <+ ddt(V(gain, VSS)) / wu;
 
+        // The non-dominant poles of the loop (fold node, follower, shifter) are lumped into
+        // one, which IN passes before it reaches the core.
+        I(lag, VSS) <+ V(lag, VSS) - V(IN, VSS);
+        I(lag, VSS) <+ ddt(V(lag, VSS)) / wp;
+
         // The fold node follows GAIN by the cascode's small ratio, so the input device's
-        // gate-drain capacitance feeds back like a small, level-dependent part of Cf.
+        // gate-drain capacitance feeds back like a small, level-dependent part of Cf. It also
+        // falls by kin as IN rises, up to its own pole, which multiplies that capacitance.
         fold_ratio = k0 + dclip * (k1 + dclip * (k2 + dclip * k3));
-        vfold = dclip * (k0 + dclip * (k1 / 2 + dclip * (k2 / 3 + dclip * k3 / 4))) + fold_ratio * (d - dclip);
+        vfold = dclip * (k0 + dclip * (k1 / 2 + dclip * (k2 / 3 + dclip * k3 / 4))) + fold_ratio * (d - dclip)
+                - kin * V(drive, VSS);
+        I(drive, VSS) <+ V(drive, VSS) - (V(IN, VSS) - vin0);
+        I(drive, VSS) <+ ddt(V(drive, VSS)) / wf;
         I(IN, VSS) <+ ddt(cfold * (V(IN, VSS) - vfold));
 
         // OUTPUT STAGE
         vopen = e0 + e1 * dclip + e2 * dclip * dclip + e3 * dclip * dclip * dclip
                 + (e1 + 2 * e2 * dclip + 3 * e3 * dclip * dclip) * (d - dclip);
-        I(OUT, VSS) <+ (V(OUT, VSS) - vopen) / rout;
+        vfloor = vlow + softplus(vopen - vlow, vknee);
+        vclip = vhigh - softplus(vhigh - vfloor, vknee);
+        I(OUT, VSS) <+ (V(OUT, VSS) - vclip) / rout;
 
         // FEEDBACK AND INPUT
         I(IN, OUT) <+ ddt(cf * V(IN, OUT));
@@ -105,7 +140,8 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
 
         // DISCHARGE CHAIN
         // Nine equal segments with their node capacitance, as drawn, so the chain's DC
-        // current is that of the fitted whole and its delay that of the drawn line.
+        // current is that of the fitted whole and its delay that of the drawn line. gmin keeps
+        // the inner nodes defined while the chain is off, as it is at the first Newton step.
         phi = 2 * nf * $vt;
         kseg = 9 * kf;
         u0 = V(IN, VFB) - vtf;
@@ -118,15 +154,15 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
         u7 = V(m7, VFB) - vtf;
         u8 = V(m8, VFB) - vtf;
         u9 = V(f, VFB) - vtf;
-        I(IN, m1) <+ kseg * (charge(u0, phi) - charge(u1, phi));
-        I(m1, m2) <+ kseg * (charge(u1, phi) - charge(u2, phi));
-        I(m2, m3) <+ kseg * (charge(u2, phi) - charge(u3, phi));
-        I(m3, m4) <+ kseg * (charge(u3, phi) - charge(u4, phi));
-        I(m4, m5) <+ kseg * (charge(u4, phi) - charge(u5, phi));
-        I(m5, m6) <+ kseg * (charge(u5, phi) - charge(u6, phi));
-        I(m6, m7) <+ kseg * (charge(u6, phi) - charge(u7, phi));
-        I(m7, m8) <+ kseg * (charge(u7, phi) - charge(u8, phi));
-        I(m8, f) <+ kseg * (charge(u8, phi) - charge(u9, phi));
+        I(IN, m1) <+ kseg * (charge(u0, phi) - charge(u1, phi)) + gmin * V(IN, m1);
+        I(m1, m2) <+ kseg * (charge(u1, phi) - charge(u2, phi)) + gmin * V(m1, m2);
+        I(m2, m3) <+ kseg * (charge(u2, phi) - charge(u3, phi)) + gmin * V(m2, m3);
+        I(m3, m4) <+ kseg * (charge(u3, phi) - charge(u4, phi)) + gmin * V(m3, m4);
+        I(m4, m5) <+ kseg * (charge(u4, phi) - charge(u5, phi)) + gmin * V(m4, m5);
+        I(m5, m6) <+ kseg * (charge(u5, phi) - charge(u6, phi)) + gmin * V(m5, m6);
+        I(m6, m7) <+ kseg * (charge(u6, phi) - charge(u7, phi)) + gmin * V(m6, m7);
+        I(m7, m8) <+ kseg * (charge(u7, phi) - charge(u8, phi)) + gmin * V(m7, m8);
+        I(m8, f) <+ kseg * (charge(u8, phi) - charge(u9, phi)) + gmin * V(m8, f);
         I(m1, VSS) <+ ddt(cnode * V(m1, VSS));
         I(m2, VSS) <+ ddt(cnode * V(m2, VSS));
         I(m3, VSS) <+ ddt(cnode * V(m3, VSS));

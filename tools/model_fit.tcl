@@ -254,13 +254,13 @@ proc fit::ladder_capacitance {conductance half_frequency} {
     return [expr {sqrt($low * $high)}]
 }
 
-# Frequency at which a falling magnitude first crosses half its first value, interpolated
-# in log frequency.
-proc fit::half_frequency {frequencies magnitudes} {
+# Frequency at which a falling magnitude first crosses a share of its first value (half
+# unless given), interpolated in log frequency.
+proc fit::half_frequency {frequencies magnitudes {share 0.5}} {
     if {[llength $frequencies] != [llength $magnitudes] || [llength $frequencies] < 2} {
         error "the admittance sweep needs two or more points"
     }
-    set target [expr {[lindex $magnitudes 0] / 2.0}]
+    set target [expr {[lindex $magnitudes 0] * $share}]
     if {$target <= 0.0} {
         error "the admittance sweep starts at zero"
     }
@@ -270,35 +270,60 @@ proc fit::half_frequency {frequencies magnitudes} {
         if {$previous >= $target && $current < $target} {
             set f0 [lindex $frequencies [expr {$index - 1}]]
             set f1 [lindex $frequencies $index]
-            set share [expr {log($previous / $target) / log($previous / $current)}]
-            return [expr {$f0 * ($f1 / $f0) ** $share}]
+            set part [expr {log($previous / $target) / log($previous / $current)}]
+            return [expr {$f0 * ($f1 / $f0) ** $part}]
         }
     }
-    error "the admittance never falls to half within the sweep"
+    error "the magnitude never falls to $share of its first value within the sweep"
 }
 
 # MAIN LOOP
-# Loop gain of the model at one frequency: the core's single pole, the output stage's
-# small-signal gain into its load, and the feedback from OUT through the feedback
-# capacitance and the chain against every capacitance on IN, the feedback's included.
-proc fit::loop_gain {unity inverse_gain stage_gain feedback_cap chain input_cap frequency} {
+# The loop's constants are a dict: inverse_gain of the core, stage_gain into the line,
+# feedback_cap from OUT to IN, chain conductance, input_cap (every capacitance on IN, the
+# feedback's included) and the fold node's direct path, miller_cap (C_fold times its gain
+# from IN) with its pole miller_pole. Pole frequencies are in rad/s.
+proc fit::loop_check {loop} {
+    foreach name {inverse_gain stage_gain feedback_cap chain input_cap miller_cap miller_pole} {
+        if {![dict exists $loop $name] || ![is_number [dict get $loop $name]]} {
+            error "the loop has no number for $name"
+        }
+    }
+    dict with loop {
+        if {$stage_gain <= 0.0 || $feedback_cap <= 0.0 || $input_cap < $feedback_cap || $miller_pole <= 0.0} {
+            error "the loop needs a positive stage gain, feedback and fold pole, and more capacitance on IN than in the feedback"
+        }
+    }
+}
+
+# Loop gain of the model at one frequency: the core's dominant pole and its second pole, the
+# output stage, and the feedback from OUT through the feedback capacitance and the chain
+# against every capacitance on IN. A second pole of Inf leaves the core with one pole.
+proc fit::loop_gain {unity second_pole loop frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
+    dict with loop {}
     set amplifier [cdiv [list $unity 0.0] [list [expr {$unity * $inverse_gain}] $omega]]
+    set lag [cdiv {1.0 0.0} [list 1.0 [expr {$omega / $second_pole}]]]
     set feedback [list $chain [expr {$omega * $feedback_cap}]]
-    set total [list $chain [expr {$omega * $input_cap}]]
-    return [cmul [cmul $amplifier [list $stage_gain 0.0]] [cdiv $feedback $total]]
+    set miller [cdiv [list $miller_cap 0.0] [list 1.0 [expr {$omega / $miller_pole}]]]
+    set total [cadd [list $chain [expr {$omega * $input_cap}]] [cmul [list 0.0 $omega] $miller]]
+    return [cmul [cmul [cmul $amplifier $lag] [list $stage_gain 0.0]] [cdiv $feedback $total]]
+}
+
+proc fit::margin_deg {loop} {
+    return [expr {180.0 + atan2([lindex $loop 1], [lindex $loop 0]) * 180.0 / acos(-1)}]
 }
 
 # Unity-gain frequency of the core (rad/s) that puts the model's crossover on the measured one.
-proc fit::unity_frequency {crossover inverse_gain stage_gain feedback_cap chain input_cap} {
-    if {$crossover <= 0.0 || $stage_gain <= 0.0 || $feedback_cap <= 0.0 || $input_cap < $feedback_cap} {
-        error "the crossover fit needs a positive crossover, stage gain and feedback, and more capacitance on IN than in the feedback"
+proc fit::unity_frequency {crossover second_pole loop} {
+    loop_check $loop
+    if {$crossover <= 0.0 || $second_pole <= 0.0} {
+        error "the crossover fit needs a positive crossover and second pole"
     }
     set low 1e3
     set high 1e14
     for {set iteration 0} {$iteration < 200} {incr iteration} {
         set middle [expr {sqrt($low * $high)}]
-        if {[cabs [loop_gain $middle $inverse_gain $stage_gain $feedback_cap $chain $input_cap $crossover]] < 1.0} {
+        if {[cabs [loop_gain $middle $second_pole $loop $crossover]] < 1.0} {
             set low $middle
         } else {
             set high $middle
@@ -309,6 +334,242 @@ proc fit::unity_frequency {crossover inverse_gain stage_gain feedback_cap chain 
         error "no unity-gain frequency puts the crossover at $crossover Hz"
     }
     return $unity
+}
+
+# Unity-gain frequency and second pole (both rad/s) that give the measured crossover and
+# phase margin. The margin grows with the second pole, so it is found by bisection, each
+# step with the unity-gain frequency found again.
+proc fit::two_poles {crossover margin loop} {
+    set omega [expr {2.0 * acos(-1) * $crossover}]
+    set low [expr {$omega / 10.0}]
+    set high [expr {$omega * 1e4}]
+    set margins {}
+    foreach bound [list $low $high] {
+        set unity [unity_frequency $crossover $bound $loop]
+        lappend margins [margin_deg [loop_gain $unity $bound $loop $crossover]]
+    }
+    if {$margin <= [lindex $margins 0] || $margin >= [lindex $margins 1]} {
+        error "no second pole gives a phase margin of $margin deg at $crossover Hz"
+    }
+    for {set iteration 0} {$iteration < 200} {incr iteration} {
+        set middle [expr {sqrt($low * $high)}]
+        set unity [unity_frequency $crossover $middle $loop]
+        if {[margin_deg [loop_gain $unity $middle $loop $crossover]] < $margin} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set second [expr {sqrt($low * $high)}]
+    return [list [unity_frequency $crossover $second $loop] $second]
+}
+
+# Unity-gain frequency, second pole (both rad/s) and a capacitance on IN that the blocks do
+# not show, from the crossover and margin with the testbench's detector and the crossover
+# with a smaller one, whose input capacitance is small_input_cap. More added capacitance
+# lowers the small detector's loop gain, so it is found by bisection.
+proc fit::loop_fit {crossover margin small_crossover loop small_input_cap} {
+    loop_check $loop
+    set input_cap [dict get $loop input_cap]
+    set feedback_cap [dict get $loop feedback_cap]
+    if {$small_input_cap >= $input_cap || $small_crossover <= $crossover} {
+        error "the small detector needs less capacitance on IN and a higher crossover"
+    }
+    set small [dict replace $loop input_cap $small_input_cap]
+    set low [expr {$feedback_cap - $small_input_cap}]
+    set high $input_cap
+    set gains {}
+    foreach bound [list $low $high] {
+        lassign [two_poles $crossover $margin [dict replace $loop input_cap [expr {$input_cap + $bound}]]] unity second
+        lappend gains [cabs [loop_gain $unity $second [dict replace $small input_cap [expr {$small_input_cap + $bound}]] $small_crossover]]
+    }
+    if {[lindex $gains 0] < 1.0 || [lindex $gains 1] > 1.0} {
+        error "no added capacitance on IN puts the small detector's crossover at $small_crossover Hz"
+    }
+    for {set iteration 0} {$iteration < 100} {incr iteration} {
+        set middle [expr {($low + $high) / 2.0}]
+        lassign [two_poles $crossover $margin [dict replace $loop input_cap [expr {$input_cap + $middle}]]] unity second
+        if {[cabs [loop_gain $unity $second [dict replace $small input_cap [expr {$small_input_cap + $middle}]] $small_crossover]] > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set extra [expr {($low + $high) / 2.0}]
+    lassign [two_poles $crossover $margin [dict replace $loop input_cap [expr {$input_cap + $extra}]]] unity second
+    return [list $unity $second $extra]
+}
+
+# INPUT DEVICE
+# Slope a of a current that follows i0 (exp(-x/a) - 1), as a device in weak inversion does,
+# from the first two terms of a fifth-order polynomial fitted over the sweep.
+proc fit::exponential_slope {xs currents} {
+    if {[llength $xs] != [llength $currents] || [llength $xs] < 7} {
+        error "the input sweep needs seven or more points with a current each"
+    }
+    foreach value [concat $xs $currents] {
+        if {![is_number $value]} {
+            error "the input sweep holds $value, which is not a number"
+        }
+    }
+    lassign [polynomial $xs $currents 5] c0 c1 c2
+    if {$c1 == 0.0 || abs($c2) < abs($c1) * 1e-3} {
+        error "the input sweep shows no curvature"
+    }
+    set slope [expr {-$c1 / (2.0 * $c2)}]
+    if {$slope <= 0.0} {
+        error "the input current grows faster with IN than an exponential that falls ([format %.3g $slope] V)"
+    }
+    return $slope
+}
+
+# A finite number, as a table or a sweep must hold.
+proc fit::is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# OUTPUT STAGE
+# GAIN swept twice into 100 ohm, the rail at vq and offset above it. The open-circuit level
+# and the output resistance come from the two sweeps on the linear part of the swing, from
+# just above vq to just past full scale. The stage's limits are the extremes of the first
+# sweep over its whole range. Returns the cubic of the open-circuit level against GAIN less
+# gain_q, the resistance, the cubic's RMS residual in V, the fitted range of GAIN less gain_q,
+# the shifter's F - OUT and its tracking, and the lowest and highest OUT.
+proc fit::output_stage {gains near_out near_f far_out vq offset gain_q swing} {
+    set count [llength $gains]
+    foreach list [list $near_out $near_f $far_out] {
+        if {[llength $list] != $count} {
+            error "the output-stage sweeps do not pair up"
+        }
+    }
+    set deltas {}
+    set opens {}
+    set resistances {}
+    set outs {}
+    set shifts {}
+    foreach gain $gains v1 $near_out v2 $far_out f $near_f {
+        if {![is_number $v1] || ![is_number $v2] || ![is_number $f]} {
+            error "the output-stage sweep holds a value that is not a number"
+        }
+        if {$v1 > $vq + 0.05 || $v1 < $vq - $swing - 0.1} {
+            continue
+        }
+        lappend outs [expr {$v1 - $vq}]
+        lappend shifts [expr {$f - $v1}]
+        set i1 [expr {($v1 - $vq) / 100.0}]
+        set i2 [expr {($v2 - $vq - $offset) / 100.0}]
+        if {$i2 == $i1} {
+            error "the two output-stage sweeps carry the same current at GAIN = $gain"
+        }
+        lappend resistances [expr {-($v2 - $v1) / ($i2 - $i1)}]
+        lappend deltas [expr {$gain - $gain_q}]
+        lappend opens $v1 $i1
+    }
+    if {[llength $deltas] < 20} {
+        error "the output stage covers only [llength $deltas] points of the swing"
+    }
+    set resistances [lsort -real $resistances]
+    set rout [lindex $resistances [expr {[llength $resistances] / 2}]]
+    if {$rout <= 0.0} {
+        error "the output stage shows a negative output resistance ($rout ohm)"
+    }
+    set levels {}
+    foreach {v1 i1} $opens {
+        lappend levels [expr {$v1 + $rout * $i1}]
+    }
+    set coefficients [polynomial $deltas $levels 3]
+    set rms [rms_residual $coefficients $deltas $levels]
+    lassign [polynomial $outs $shifts 1] shift slope
+    set range [list [tcl::mathfunc::min {*}$deltas] [tcl::mathfunc::max {*}$deltas]]
+    set limits [list [tcl::mathfunc::min {*}$near_out] [tcl::mathfunc::max {*}$near_out]]
+    return [list $coefficients $rout $rms $range $shift [expr {1.0 + $slope}] {*}$limits]
+}
+
+# Overlap of two fitted ranges, each given as low and high.
+proc fit::common_range {first second} {
+    set low [expr {max([lindex $first 0], [lindex $second 0])}]
+    set high [expr {min([lindex $first 1], [lindex $second 1])}]
+    if {$low >= $high} {
+        error "the fitted ranges do not overlap"
+    }
+    return [list $low $high]
+}
+
+# CLOSED-LOOP LEVELS
+# count levels of OUT from 50 mV above vq to 0.1 V past the swing, and for each the current
+# into IN at the first crossing of the map, interpolated linearly.
+proc fit::level_currents {currents outs vq swing count} {
+    if {[llength $currents] != [llength $outs] || [llength $outs] < 2} {
+        error "the closed-loop map needs two or more points with a current each"
+    }
+    foreach value [concat $currents $outs] {
+        if {![is_number $value]} {
+            error "the closed-loop map holds $value, which is not a number"
+        }
+    }
+    set chosen {}
+    for {set level 0} {$level < $count} {incr level} {
+        set target [expr {$vq + 0.05 - ($swing + 0.1) * $level / ($count - 1)}]
+        set found {}
+        for {set index 1} {$index < [llength $outs]} {incr index} {
+            set o0 [lindex $outs [expr {$index - 1}]]
+            set o1 [lindex $outs $index]
+            if {($o0 - $target) * ($o1 - $target) <= 0.0 && $o0 != $o1} {
+                set c0 [lindex $currents [expr {$index - 1}]]
+                set c1 [lindex $currents $index]
+                set found [expr {$c0 + ($c1 - $c0) * ($target - $o0) / ($o1 - $o0)}]
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "the closed loop never reaches OUT = [format %.3f $target] V"
+        }
+        lappend chosen $found
+    }
+    return $chosen
+}
+
+# DECK VALUES
+# A SPICE number with its scale suffix, 33p or 1e-12.
+proc fit::spice_number {text} {
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(?:(meg|[fpnumkgt])[a-z]*)?$} \
+            [string trim $text] -> mantissa suffix]} {
+        error "$text is not a SPICE number"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$mantissa * $scale}]
+}
+
+# A parameter set on a .param line of a deck.
+proc fit::deck_parameter {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            foreach {-> value} [regexp -all -inline -nocase "(?:^|\\s)$name\\s*=\\s*(\\S+)" $line] {
+                lappend values $value
+            }
+        }
+    }
+    if {[llength $values] != 1} {
+        error "the deck sets $name [llength $values] times instead of once"
+    }
+    return [spice_number [lindex $values 0]]
+}
+
+# The value of a two-terminal element, the last field of its line.
+proc fit::element_value {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $fields 0] $name]} {
+            lappend values [lindex $fields 3]
+        }
+    }
+    if {[llength $values] != 1} {
+        error "the deck holds $name [llength $values] times instead of once"
+    }
+    return [spice_number [lindex $values 0]]
 }
 
 # AGREEMENT
