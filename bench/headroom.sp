@@ -87,9 +87,12 @@ foreach point 0 1
   let load = v(vddi) - v(xdut.xcore.loadd) - @m.xload.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let source = v(vdd) - v(xdut.df) - @m.xdut.xout.xi1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let follower = v(xdut.df) - v(out) - @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  let shifter = v(vdd) - v(xdut.f) - @m.xdut.xshift.xps.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let shifter = v(vdd) - v(xdut.xshift.fs) - @m.xdut.xshift.xpf.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let shifter_cascode = v(xdut.xshift.fs) - v(xdut.f) - @m.xdut.xshift.xpfc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let trim = v(xdut.xservo.ts) - v(xdut.xservo.td) - @m.xdut.xservo.xpt.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  let trim_cascode = v(xdut.xservo.td) - v(xdut.f) - @m.xdut.xservo.xptc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   let worst = input
-  foreach name sink cascode_n cascode_p load source follower shifter
+  foreach name sink cascode_n cascode_p load source follower shifter shifter_cascode trim trim_cascode
     if $name < worst
       let worst = $name
     end
@@ -108,6 +111,9 @@ foreach point 0 1
     echo "sink_v = $&sink"
     echo "source_v = $&source"
     echo "shifter_v = $&shifter"
+    echo "shifter_cascode_v = $&shifter_cascode"
+    echo "trim_v = $&trim"
+    echo "trim_cascode_v = $&trim_cascode"
     set worst_quiescent = "$&worst"
   end
 end

@@ -9,7 +9,8 @@ loop: main loop gain by double injection at GAIN
 * follower's gate. Vprobe carries the voltage injection, Iprobe the current injection.
 Xcore VDD VSS VDDI IN OUT F GAINA FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 Xfilter VDD VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
-Xshift VDD VSS F OUT DF csa_shift
+Xshift VDD VSS F OUT DF VBO VBB csa_shift
+Xservo VDD VSS OUT VREF F VBB csa_servo
 Xout VDD VSS GAINB OUT A A DF VBO VBC VBB csa_out
 Xbias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
 Xdecay VDD VSS VDDI F VFB VBB VBO csa_decay

@@ -9,7 +9,8 @@ output_loop: local loop gain of the output stage by double injection at A
 * and the shunt's gate. Vprobe carries the voltage injection, Iprobe the current injection.
 Xcore VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 Xfilter VDD VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
-Xshift VDD VSS F OUT DF csa_shift
+Xshift VDD VSS F OUT DF VBO VBB csa_shift
+Xservo VDD VSS OUT VREF F VBB csa_servo
 Xout VDD VSS GAIN OUT A AG DF VBO VBC VBB csa_out
 Xbias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
 Xdecay VDD VSS VDDI F VFB VBB VBO csa_decay

@@ -1,7 +1,8 @@
 .subckt csa VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS
 Xcore VDD VSS VDDI IN OUT F GAIN FOLD TPLATE VFB VBNF VBNCF VBPF VBPCF csa_core
 Xfilter VDD VSS VDDI IBIAS VBNC VBP VBPC VBNF VBNCF VBPF VBPCF csa_filter
-Xshift VDD VSS F OUT DF csa_shift
+Xshift VDD VSS F OUT DF VBO VBB csa_shift
+Xservo VDD VSS OUT VREF F VBB csa_servo
 Xout VDD VSS GAIN OUT A A DF VBO VBC VBB csa_out
 Xbias VDD VSS VDDI IBIAS VBNC VBP VBPC VBO VBC VBB csa_bias
 Xdecay VDD VSS VDDI F VFB VBB VBO csa_decay

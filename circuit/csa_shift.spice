@@ -1,24 +1,13 @@
-.subckt csa_shift VDD VSS F OUT DF
+.subckt csa_shift VDD VSS F OUT DF VBO VBB
 
-* SHIFT CURRENT
-XPD P P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 nf=4 AD=5.8 AS=8.7 PD=41.16 PS=61.74 $ its VSG subtracts from the shift, against the input device's
-XR1 P R1 VSS sky130_fd_pr__res_high_po w=1 l=18.52 $ 13 units of 6.4 kohm, about 28 uA
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR4 R3 R4 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR5 R4 R5 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR6 R5 R6 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR7 R6 R7 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR8 R7 R8 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR9 R8 R9 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR10 R9 R10 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR11 R10 R11 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR12 R11 R12 VSS sky130_fd_pr__res_high_po w=1 l=18.52
-XR13 R12 VSS VSS sky130_fd_pr__res_high_po w=1 l=18.52
+* FIXED SHIFT CURRENT
+XPF FS VBO VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=7.04 L=1 AD=2.0416 AS=2.0416 PD=14.66 PS=14.66 $ 4/5 of the VBO diode, about 10 uA, under the least the servo asks for
+XPFC F VCF FS VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=2 AD=2.9 AS=5.8 PD=20.58 PS=41.16 $ cascode, so F's swing and VDD do not move the fixed part
+XNCF VCF VBB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 1/5 of the VBB unit, 2.5 uA
+XPCF VCF VCF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=4 AD=0.435 AS=0.435 PD=3.58 PS=3.58 $ long, so its VSG exceeds the cascode's by the source's VSD
 
 * SHIFT RESISTOR
-XPS F P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 nf=4 AD=5.8 AS=8.7 PD=41.16 PS=61.74
-XS1 F S1 VSS sky130_fd_pr__res_high_po w=1 l=18.52 $ 6 of the 13 units, so F sits 6/13 of (VDD - VSG) above OUT
+XS1 F S1 VSS sky130_fd_pr__res_high_po w=1 l=18.52 $ six 6.4 kohm units
 XS2 S1 S2 VSS sky130_fd_pr__res_high_po w=1 l=18.52
 XS3 S2 S3 VSS sky130_fd_pr__res_high_po w=1 l=18.52
 XS4 S3 S4 VSS sky130_fd_pr__res_high_po w=1 l=18.52
