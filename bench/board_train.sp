@@ -5,22 +5,27 @@ board_train: overload and pulse-train recovery with every board voltage fixed
 Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
 .param cdet=33p cline=10p vrail=1.35
 .option num_threads=1
-.save v(out) v(vref)
+
+* SETTLING PROBE
+* The full-scale charge is sized from the 100 fC step read through a 30 ns low-pass, which
+* takes the ringing at a small detector out of its peak, and the full-scale step is read
+* through the same probe so that both carry the same small ballistic deficit. The probe
+* loads nothing.
+Esettle SETTLE_IN 0 OUT 0 1
+Rsettle SETTLE_IN SETTLE 1k
+Csettle SETTLE 0 30p
+.save v(out) v(settle) v(vref)
 
 .control
 * FULL-SCALE CHARGE
-* Sized from the settled 100 fC step at the upper VREF, as in board.
+* Sized from the settled 100 fC step at the upper VREF, as in pulse.
 alter vrail = 1.45
 op
 alter @vcharge[pwl] = [ 0 0 1u 0 1.001u 0.1 ]
 tran 0.2n 5u 0 2n
 meas tran base_s find v(out) at=0.99u
-meas tran early_s find v(out) at=1.5u
-meas tran late_s find v(out) at=2.5u
-meas tran tlow_s min_at v(out) from=1u to=5u
-let slope = ln((base_s - early_s)/(base_s - late_s))/1u
-let settled = (base_s - early_s)*exp((1.5u - tlow_s)*slope)
-let qv = 0.8/(settled/100e-15)/1p
+meas tran settled_s min v(settle) from=1u to=5u
+let qv = 0.8/((base_s - settled_s)/100e-15)/1p
 set qv = "$&qv"
 
 * OVERLOAD

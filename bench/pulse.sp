@@ -5,7 +5,16 @@ pulse: charge gain, rise, decay and full-scale step
 Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
 .param cdet=33p cline=10p vrail=1.4
 .option num_threads=1
-.save v(out) v(in) v(vdd) v(rail) v(vfb) @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+* SETTLING PROBE
+* The full-scale charge is sized from the 100 fC step read through a 30 ns low-pass, which
+* takes the ringing at a small detector out of its peak, and the full-scale step is read
+* through the same probe so that both carry the same small ballistic deficit. The probe
+* loads nothing.
+Esettle SETTLE_IN 0 OUT 0 1
+Rsettle SETTLE_IN SETTLE 1k
+Csettle SETTLE 0 30p
+.save v(out) v(settle) v(in) v(vdd) v(rail) v(vfb) @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .include $ROOT/bench/quiescent.inc
 
@@ -14,12 +23,12 @@ Xdut VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa
 alter @vcharge[pwl] = [ 0 0 1u 0 1.001u 0.1 ]
 tran 0.2n 41u 0 2n
 meas tran base_s find v(out) at=0.99u
-meas tran early_s find v(out) at=1.5u
-meas tran late_s find v(out) at=2.5u
 meas tran low_s min v(out) from=1u to=5u
 meas tran tlow_s min_at v(out) from=1u to=5u
+meas tran settled_s min v(settle) from=1u to=5u
 set tlow_s = "$&tlow_s"
 let step_s = base_s - low_s
+let settled_gain = (base_s - settled_s)/100e-15
 wrdata pulse_small.txt v(out)
 let lvl10 = base_s - 0.1*step_s
 let lvl90 = base_s - 0.9*step_s
@@ -33,14 +42,9 @@ let rise_small_ns = (t90_s - t10_s)*1e9
 let decay_small_us = (te_s - tlow_s)*1e6
 
 * FULL-SCALE STEP
-* The charge is sized from the step read 0.5 us and 1.5 us after the charge and taken back
-* along the decay to the time of the peak, so that the overshoot at a small detector does not
-* enter it and the ballistic deficit is the full-scale step's.
-let slope = ln((base_s - early_s)/(base_s - late_s))/1u
-let settled = (base_s - early_s)*exp((1.5u - tlow_s)*slope)
-let qv = 0.8/(settled/100e-15)/1p
+let qv = 0.8/settled_gain/1p
 set qv = "$&qv"
-let settled_mv_fc = settled*1e3/100
+let settled_mv_fc = settled_gain*1e-12
 set settled_mv_fc = "$&settled_mv_fc"
 set gain_mv_fc = "$&gain_mv_fc"
 set rise_small_ns = "$&rise_small_ns"
@@ -49,6 +53,7 @@ alter @vcharge[pwl] = [ 0 0 1u 0 1.001u $qv ]
 tran 0.2n 81u 0 2n
 meas tran base_f find v(out) at=0.99u
 meas tran low_f min v(out) from=1u to=5u
+meas tran settled_f min v(settle) from=1u to=5u
 meas tran tlow_f min_at v(out) from=1u to=5u
 set tlow_f = "$&tlow_f"
 let step_f = base_f - low_f
@@ -62,7 +67,7 @@ meas tran te_f when v(out)=lvle rise=1 from=$tlow_f
 meas tran if_base find @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id] at=0.99u
 meas tran if_low find @m.xdut.xout.xmf.msky130_fd_pr__nfet_g5v0d10v5[id] at=$tlow_f
 meas tran rail_f find v(rail) at=0.99u
-let fullscale_error_pct = abs(step_f - 0.8)/0.8*100
+let fullscale_error_pct = abs(base_f - settled_f - 0.8)/0.8*100
 let rise_full_ns = (t90_f - t10_f)*1e9
 let decay_full_us = (te_f - tlow_f)*1e6
 let follower_change_pct = abs(if_low - if_base)/if_base*100
