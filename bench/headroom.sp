@@ -35,17 +35,28 @@ Xload LOAD_D LOAD_G LOAD_S LOAD_S sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=8 nf=50 
 * DETECTOR LEAKAGE
 * A DC current into IN moves OUT to the 0.8 V-low point for the second set of margins.
 Ileak 0 IN dc 0
+
+* SERVO HOLD
+* The output-level servo integrates OUT - VREF, so at DC it would take back any shift of OUT.
+* For the 0.8 V-low point its capacitor node is held at its quiescent level, as it stays
+* during a pulse. The hold is open at the quiescent point.
+Rhold xdut.xservo.trim HOLD 1e15
+Vhold HOLD 0 0
 .option num_threads=1
 
 .include $ROOT/bench/quiescent.inc
 
 .control
+let trim_level = v(xdut.xservo.trim)
+set trim_level = "$&trim_level"
 * Margin is VDS - VDSAT of every device that carries the signal, in volts.
 let vlow = $vq - 0.8
 set vlow = "$&vlow"
 foreach point 0 1
   if $point > 0
 * Bisection on the leakage current, by count, as in the output-loop testbench.
+    alter vhold = $trim_level
+    alter rhold = 1
     set lo = 0
     set hi = 1e-6
     set count = 0
@@ -128,6 +139,7 @@ echo "margin_v = $&margin_v"
 * Quiescent OUT with the rail and VFB left where they are. The temperature step is taken
 * from -40 to 85 C at this corner's process and supply.
 alter ileak dc = 0
+alter rhold = 1e15
 let vdd_high = $vdd_supply + 0.05
 set vdd_high = "$&vdd_high"
 let vdd_low = $vdd_supply - 0.05

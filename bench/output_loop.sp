@@ -23,15 +23,26 @@ Iprobe 0 AG dc 0 ac 0
 * A DC current into IN moves OUT to the 0.8 V-low point for the second measurement.
 Ileak 0 IN dc 0
 
+* SERVO HOLD
+* The output-level servo integrates OUT - VREF, so at DC it would take back any shift of OUT.
+* For the 0.8 V-low point its capacitor node is held at its quiescent level, as it stays
+* during a pulse. The hold is open at the quiescent point.
+Rhold xservo.trim HOLD 1e15
+Vhold HOLD 0 0
+
 .include $ROOT/bench/quiescent.inc
 
 .control
+let trim_level = v(xservo.trim)
+set trim_level = "$&trim_level"
 * QUIESCENT POINT AND 0.8 V-LOW POINT
 let vlow = $vq - 0.8
 set vlow = "$&vlow"
 foreach point 0 1
   if $point > 0
 * Bisection on a leakage current into IN, by count, until OUT sits 0.8 V below its quiescent level.
+    alter vhold = $trim_level
+    alter rhold = 1
     set lo = 0
     set hi = 2e-6
     set count = 0
