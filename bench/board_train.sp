@@ -38,6 +38,7 @@ tran 5n 1500u 0 50n
 let distance = abs(v(out) - v(vref))
 meas tran t_back when distance=0.01 cross=last
 let recovery_us = (t_back - 10u)*1e6
+set recovery_us = "$&recovery_us"
 meas tran miss_end find distance at=1500u
 if miss_end > 0.01
   echo "OUT did not recover within the overload run"
@@ -51,28 +52,31 @@ end
 alter vrail = 1.45
 op
 set pulses = 60
-let count = $pulses
-let train = vector(4*count + 2)
-let index = 0
-while index < count
-  let train[4*index] = 20u + 100u*index
-  let train[4*index + 1] = index*$qv
-  let train[4*index + 2] = 20.001u + 100u*index
-  let train[4*index + 3] = (index + 1)*$qv
-  let index = index + 1
+set points = ( 0 0 )
+set index = 0
+while $index < $pulses
+  let start = 20u + 100u*$index
+  let before = $index*$qv
+  let edge = start + 1n
+  let after = ($index + 1)*$qv
+  set points = ( $points $&start $&before $&edge $&after )
+  let next = $index + 1
+  set index = "$&next"
 end
-let train[4*count] = 100u*count + 100u
-let train[4*count + 1] = count*$qv
-alter @vcharge[pwl] = [ $&train ]
-let stop = 100u*count + 100u
-let last = 100u*count - 81u
-tran 10n $&stop 0 100n
-meas tran base_last find v(out) at=$&last
+let stop = 100u*$pulses + 100u
+let final = $pulses*$qv
+set points = ( $points $&stop $&final )
+let last = 100u*$pulses - 81u
+set last = "$&last"
+set stop = "$&stop"
+alter @vcharge[pwl] = [ $points ]
+tran 10n $stop 0 100n
+meas tran base_last find v(out) at=$last
 meas tran base_first find v(out) at=19u
 let train_shift_signed_mv = (base_last - base_first)*1e3
 let train_shift_mv = abs(train_shift_signed_mv)
 
-echo "overload_recovery_us = $&recovery_us"
+echo "overload_recovery_us = $recovery_us"
 echo "train_shift_mv = $&train_shift_mv"
 echo "train_shift_signed_mv = $&train_shift_signed_mv"
 .endc
