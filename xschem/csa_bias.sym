@@ -13,6 +13,7 @@ L 4 110 -80 110 60 {}
 L 4 -110 60 110 60 {}
 L 4 -110 -80 -110 60 {}
 L 4 0 -100 0 -80 {}
+L 4 60 -100 60 -80 {}
 L 4 0 60 0 80 {}
 L 4 -130 -60 -110 -60 {}
 L 4 110 -60 130 -60 {}
@@ -23,6 +24,7 @@ L 4 110 20 130 20 {}
 L 4 110 40 130 40 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+B 5 57.5 -102.5 62.5 -97.5 {name=VDDI dir=inout}
 B 5 -132.5 -62.5 -127.5 -57.5 {name=IBIAS dir=in}
 B 5 127.5 -62.5 132.5 -57.5 {name=VBNC dir=out}
 B 5 127.5 -42.5 132.5 -37.5 {name=VBP dir=out}
@@ -31,6 +33,7 @@ B 5 127.5 -2.5 132.5 2.5 {name=VBO dir=out}
 B 5 127.5 17.5 132.5 22.5 {name=VBC dir=out}
 B 5 127.5 37.5 132.5 42.5 {name=VBB dir=out}
 T {VDD} 0 -77 0 0 0.2 0.2 {hcenter=true}
+T {VDDI} 60 -77 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 45 0 0 0.2 0.2 {hcenter=true}
 T {IBIAS} -105 -66 0 0 0.2 0.2 {}
 T {VBNC} 105 -66 0 1 0.2 0.2 {}
