@@ -60,8 +60,11 @@ XFPC TRIM FP2 FPX VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.
 XFS FP1 FAST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ turns the mirror off at once in slow mode; left alone, its gate charge would reach TRIM over tens of us
 * XPK stops the sink when TRIM reaches the level that passes about 55 uA, so the trim cannot
 * wind up while OUT is clipped high at power-up.
-XPK FK VPK TRIM VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XNK VPK VBB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 2.5 uA
+XPK FK VPK TRIM VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ small, since its gate swings at the mode change
+XSU FK EARLY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ holds the trim at its floor early in start-up, so F is high while IN charges
+XNK VPK VBB KS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 2.5 uA
+XNKS KS FAST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPKS VPK FAST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ in slow mode XPK's gate goes to VDD, because its subthreshold current alone would swamp the slow transconductor
 XPK1 K1 K1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=1 AD=1.74 AS=1.74 PD=12.58 PS=12.58 $ two VSG below VDD, one VSG under the trim device's gate
 XPK2 VPK VPK K1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=1 AD=1.74 AS=1.74 PD=12.58 PS=12.58
 
@@ -71,11 +74,17 @@ XPK2 VPK VPK K1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=1 AD=1.74 AS=1.74 PD=12.5
 XNTI PT NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ 2.5 nA
 XPTI PT PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XPTO TIMER PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XCT VSS TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=56 L=20 nf=2 AD=8.12 AS=16.24 PD=56.58 PS=113.16 $ about 3.2 pF, sized for 2 ms
+XCT VSS TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=20 nf=2 AD=7.25 AS=14.5 PD=50.58 PS=101.16 $ about 2.9 pF, so FAST falls near 1.8 ms
 XSP1 X1 TIMER VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XSP2 FAST TIMER X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XSN2 FAST TIMER X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XSN1 X2 TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XSN3 VDD FAST X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ feedback, sets the rising threshold
 XSP3 VSS FAST X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+
+* START-UP HOLD
+* EARLY is high until TIMER passes about 1.2 V, near 1 ms. It must fall after OUT first
+* clips high and before IN reaches its level, so that IN charges from the start.
+XEP EARLY TIMER VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XEN EARLY TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ six times the PMOS's strength, for a threshold near 1.2 V
 .ends csa_servo
