@@ -9,7 +9,7 @@ XCI VDD TRIM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1000 L=13 nf=50 AD=145 AS=15
 
 * TRIM CASCODE BIAS
 XNCT VCT VBB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 1/5 of the VBB unit, 2.5 uA
-XPCT VCT VCT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ its VSG exceeds the cascode's at 45 uA by the trim branch's drop
+XPCT VCT VCT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=4.5 AD=0.435 AS=0.435 PD=3.58 PS=3.58 $ its VSG exceeds the cascode's at 45 uA by the trim branch's drop
 
 * CURRENT DIVIDER
 XND0 PD0 VBB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ 2.5 uA
@@ -32,16 +32,16 @@ XNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=8 nf=10 AD=11.6 AS=13.92 P
 * TRANSCONDUCTOR
 * Ten units against one: at zero error the pair splits its tail 10 to 1, so OUT below VREF
 * can source at most a tenth of what OUT above VREF can sink.
-XMA PA2 VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=8 nf=10 AD=11.6 AS=13.92 PD=82.9 PS=99.48 $ ten units
-XMB TRIM OUT TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ one unit, sinks from TRIM directly
+XMA MAD VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=8 nf=10 AD=11.6 AS=13.92 PD=82.9 PS=99.48 $ ten units
+XMAC PA PA MAD VSS sky130_fd_pr__nfet_g5v0d10v5 W=80 L=8 nf=10 AD=11.6 AS=13.92 PD=82.9 PS=99.48 $ diode-connected cascode, so both pair drains sit one VGS under PA
+XMB MBD OUT TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ one unit
+XMBC TRIM PA MBD VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ sinks the narrow side from TRIM
 XTSA TAIL NS TS1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ slow tail, four units in series, 0.63 nA
 XTSB TS1 NS TS2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XTSC TS2 NS TS3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XTSD TS3 NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XPA PA PA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=8 nf=10 AD=5.8 AS=6.96 PD=42.9 PS=51.48 $ ten units
-XPAO PX PA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ one unit sources a tenth of the wide side
-XPA2 PA2 PA2 PA VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=8 nf=10 AD=5.8 AS=6.96 PD=42.9 PS=51.48 $ second diode, so XPAO's drain sits at XPA's
-XPAC TRIM PA2 PX VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ cascode, TRIM stays 1.2 V or more below VDD
+XPAO TRIM PA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ one unit sources a tenth of the wide side
 
 * FAST TRANSCONDUCTOR
 * Symmetric and about a hundred times the slow one. It is on only while FAST is high, so
@@ -74,17 +74,22 @@ XPK2 VPK VPK K1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=1 AD=1.74 AS=1.74 PD=12.5
 XNTI PT NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ 2.5 nA
 XPTI PT PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XPTO TIMER PT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XCT VSS TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=50 L=20 nf=2 AD=7.25 AS=14.5 PD=50.58 PS=101.16 $ about 2.9 pF, so FAST falls near 1.8 ms
+XCT VSS TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=76 L=20 nf=4 AD=7.22 AS=10.83 PD=39.16 PS=58.74 $ about 4.4 pF, so FAST falls near 1.85 ms
 XSP1 X1 TIMER VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XSP2 FAST TIMER X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XSN2 FAST TIMER X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XSP2 SCHMITT TIMER X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XSN2 SCHMITT TIMER X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XSN1 X2 TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XSN3 VDD FAST X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ feedback, sets the rising threshold
-XSP3 VSS FAST X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XSN3 VDD SCHMITT X2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ weak feedback, a narrow hysteresis
+XSP3 VSS SCHMITT X1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XCS VSS SCHMITT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 AD=2.9 AS=2.9 PD=20.58 PS=20.58 $ 0.3 pF, so a time step of the simulator cannot carry the output across the hysteresis
+XBP1 FASTB SCHMITT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ buffered, because a kick on the loads could flip the Schmitt inverter near its threshold
+XBN1 FASTB SCHMITT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XBP2 FAST FASTB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XBN2 FAST FASTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * START-UP HOLD
-* EARLY is high until TIMER passes about 1.2 V, near 1 ms. It must fall after OUT first
+* EARLY is high until TIMER passes about 0.85 V, near 1 ms. It must fall after OUT first
 * clips high and before IN reaches its level, so that IN charges from the start.
-XEP EARLY TIMER VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=4 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XEN EARLY TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 $ six times the PMOS's strength, for a threshold near 1.2 V
+XEP EARLY TIMER VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XEN EARLY TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ far stronger than the PMOS, for a threshold near 0.85 V
 .ends csa_servo
