@@ -20,7 +20,7 @@ namespace eval model {
 # Every deck of this testbench places the macro, its blocks or the model from this section,
 # so a change of the macro's pins is made here alone.
 namespace eval model {
-    variable pins {VDD VSS IN OUT TEST TEST_EN VFB IBIAS}
+    variable pins {VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS}
 }
 
 proc model::macro {} {
@@ -28,15 +28,24 @@ proc model::macro {} {
     return "Xdut [join $pins] csa"
 }
 
-# Pin sources of the decks that do without the fixture, by the net each one drives.
-proc model::supplies {} {
-    return {
-        VDD {Vdd VDD 0 {vdd}}
-        VSS {Vss VSS 0 0}
-        IBIAS {Ibias VDD IBIAS 100u}
-        TEST {Rtest TEST 0 50}
-        TEST_EN {Rtesten TEST_EN 0 50}
-    }
+# Pin sources of the decks that do without the fixture, by the net each one drives. VDDI
+# and VREF sit at their quiescent levels, VDDI as the board's filter holds it over a pulse.
+proc model::supplies {point} {
+    return [dict create \
+        VDD {Vdd VDD 0 {vdd}} \
+        VSS {Vss VSS 0 0} \
+        VDDI "Vddi VDDI 0 [dict get $point vddi]" \
+        VREF "Vref VREF 0 [dict get $point vq]" \
+        IBIAS {Ibias VDD IBIAS 100u} \
+        TEST {Rtest TEST 0 50} \
+        TEST_EN {Rtesten TEST_EN 0 50}]
+}
+
+# The servo's capacitor node held at its quiescent level, so that a DC point away from the
+# quiescent OUT keeps the shift it has during a pulse. The prefix is the path of the macro's
+# instance, empty for a deck of the blocks themselves.
+proc model::servo_hold {point prefix} {
+    return [list "Rhold ${prefix}xservo.trim HOLD 1" "Vhold HOLD 0 [dict get $point trim]"]
 }
 
 # Instance lines of the macro's top netlist, by instance name.
@@ -53,7 +62,7 @@ proc model::blocks {} {
             dict set blocks $name $line
         }
     }
-    foreach name {Xcore Xout} {
+    foreach name {Xcore Xout Xservo} {
         if {![dict exists $blocks $name]} {
             error "circuit/csa.spice holds no $name"
         }
@@ -142,14 +151,23 @@ proc model::with_detector {text detector} {
 }
 
 # TRANSISTOR DECKS
+# The quiescent point in the fixture, then VFB's source impedance from a current into the pin
+# and the servo's closed-loop response from VREF to OUT.
 proc model::quiescent_deck {cells} {
     return [join [bench_setup linearity {quiescent point of the macro} $cells] \n]\n[string trimleft {
+Ivfb 0 VFB dc 0 ac 0
 .save all
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 op
-let idd = -i(vdd) - 100u
+let iddi = -i(vddi)
+let idd = -i(vdd) - 100u - iddi
 echo "gain = $&v(xdut.gain)"
 echo "f = $&v(xdut.f)"
+echo "trim = $&v(xdut.xservo.trim)"
+echo "vddi = $&v(vddi)"
 echo "vbnf = $&v(xdut.vbnf)"
 echo "vbncf = $&v(xdut.vbncf)"
 echo "vbpf = $&v(xdut.vbpf)"
@@ -160,6 +178,18 @@ echo "in = $&level"
 let level = v(ibias)
 echo "ibias = $&level"
 echo "idd = $&idd"
+echo "iddi = $&iddi"
+
+alter ivfb ac = 1
+ac dec 20 10 10meg
+let vfb_impedance = mag(v(vfb))
+wrdata vfb_ac.txt vfb_impedance
+
+alter ivfb ac = 0
+alter vref ac = 1
+ac dec 20 10m 10k
+let servo_gain = mag(v(out)/v(vref))
+wrdata servo_ac.txt servo_gain
 .endc
 .end
 }]
@@ -179,7 +209,7 @@ proc model::stage_deck {point} {
             lappend lines $line
         }
     }
-    lappend lines {*}[dict values [supplies]]
+    lappend lines {*}[dict values [supplies $point]] {*}[servo_hold $point {}]
     return [join $lines \n]\n[string map [list @GAIN@ $gain @VQ@ $vq @FAR@ [expr {$vq + $rail_offset}] \
             @START@ [expr {$gain + 0.6}]] {Rdrive GAIN GSRC 50
 Vdrive GSRC 0 @GAIN@
@@ -225,8 +255,8 @@ proc model::core_block {point title free} {
             lappend lines "Rin IN INSRC 50" "Vin INSRC 0 [dict get $point in]"
         } elseif {$net in $free} {
             continue
-        } elseif {[dict exists [supplies] $net]} {
-            lappend lines [dict get [supplies] $net]
+        } elseif {[dict exists [supplies $point] $net]} {
+            lappend lines [dict get [supplies $point] $net]
         } elseif {[dict exists $held $name]} {
             lappend lines "V$name $net 0 [dict get $held $name]"
         } else {
@@ -270,13 +300,14 @@ proc model::fold_deck {point} {
     return [join $lines \n]
 }
 
-# Closed loop at DC, current into IN and VFB lowered, first mapping current to OUT and then
-# reading the core's gain GAIN/IN at each chosen level.
+# Closed loop at DC, current into IN, the servo held and VFB lowered by a source on the pin,
+# which overrides the decay bias. It first maps current to OUT and then reads the core's gain
+# GAIN/IN at each chosen level.
 proc model::closed_loop {point title control} {
     global root
     variable vfb_drop
     set lines [list $title ".include $root/circuit/csa.spice" ".include $root/circuit/csa_wires.spice" \
-        [macro] {*}[dict values [supplies]]]
+        [macro] {*}[dict values [supplies $point]] {*}[servo_hold $point xdut.]]
     return [join $lines \n]\n[string map [list @VQ@ [dict get $point vq] @CONTROL@ $control \
             @VFB@ [expr {[dict get $point vfb] - $vfb_drop}]] {Iinj 0 IN dc 0 ac 1n
 Rline OUT RAIL 100
@@ -416,6 +447,21 @@ proc model::fit_fold {} {
     return [list [lindex $gains 0] [expr {2.0 * acos(-1) * $pole}]]
 }
 
+# The servo's closed loop from VREF to OUT: the sweep's first frequency, the value there
+# and the time constant.
+proc model::fit_servo {} {
+    set sweep [table servo_ac.txt]
+    set frequencies [column $sweep frequency]
+    return [list [lindex $frequencies 0] {*}[fit::one_pole $frequencies [column $sweep servo_gain]]]
+}
+
+# Resistance and capacitance that the decay bias shows at VFB.
+proc model::fit_decay_bias {} {
+    set sweep [table vfb_ac.txt]
+    lassign [fit::one_pole [column $sweep frequency] [column $sweep vfb_impedance]] resistance time
+    return [list $resistance [expr {$time / $resistance}]]
+}
+
 proc model::fit_input {} {
     set sweep [table input_dc.txt]
     return [fit::exponential_slope [column $sweep level] [column $sweep core_current]]
@@ -477,7 +523,7 @@ proc model::main {} {
     # QUIESCENT POINT
     set log [run_deck quiescent [quiescent_deck $cells]]
     set point [dict create]
-    foreach name {vq vfb in gain f fold vbnf vbncf vbpf vbpcf ibias idd} {
+    foreach name {vq vfb in gain f trim vddi fold vbnf vbncf vbpf vbpcf ibias idd iddi} {
         dict set point $name [value $log $name]
     }
 
@@ -506,6 +552,8 @@ proc model::main {} {
     lassign [fit_chain $point $temperature] kf vtf slope chain_rms chain_conductance cnode
     lassign [fit_fold] kin fold_pole
     set curve [fit_input]
+    lassign [fit_servo] servo_start servo_low servo_time
+    lassign [fit_decay_bias] rvfb cvfb
     lassign [fit_core $point $kin] core core_rms core_range fold
     set cin [expr {$ctotal - $cf - $ctest - $cfold}]
     set stage_gain [expr {[lindex $stage 1] * 100.0 / (100.0 + $rout)}]
@@ -521,16 +569,20 @@ proc model::main {} {
     set small_model [fit::margin_deg [fit::loop_gain $unity $second \
         [dict replace $loop input_cap [expr {$small_input + $extra}]] $small_crossover]]
     lassign [fit::common_range $stage_range [list [lindex $core_range 0] [lindex $core_range end]]] low high
+    lassign [fit::servo_constants $servo_start $servo_low $servo_time $track] servo_gain servo_integrator
     set parameters [dict create \
-        vin0 [dict get $point in] vgq [dict get $point gain] \
+        vsgin [expr {[dict get $point vddi] - [dict get $point in]}] vgq [dict get $point gain] \
         a0 [lindex $core 0] a1 [lindex $core 1] a2 [lindex $core 2] a3 [lindex $core 3] a4 [lindex $core 4] \
         a5 [lindex $core 5] a6 [lindex $core 6] dlow $low dhigh $high wu $unity wp $second vcurve $curve \
         cfold $cfold kin $kin wf $fold_pole k0 [lindex $fold 0] k1 [lindex $fold 1] k2 [lindex $fold 2] k3 [lindex $fold 3] \
         e0 [lindex $stage 0] e1 [lindex $stage 1] e2 [lindex $stage 2] e3 [lindex $stage 3] rout $rout \
         vlow $out_low vhigh $out_high \
         cf $cf ctest $ctest cin [expr {$cin + $extra}] vshift $shift vout0 [dict get $point vq] track $track rshift $rshift \
+        aservo $servo_gain tservo $servo_integrator \
+        vsgrep [expr {[dict get $point f] - [dict get $point vfb]}] rvfb $rvfb cvfb $cvfb \
         kf $kf vtf $vtf nf $slope cnode $cnode \
-        ribias [expr {[dict get $point ibias] / 100e-6}] idd [dict get $point idd]]
+        ribias [expr {[dict get $point ibias] / 100e-6}] idd [dict get $point idd] \
+        iddi [dict get $point iddi]]
     set card [file join $folder csa_fitted.spice]
     spill $card [card $parameters]
     set wrapper [behavioural $header $osdi $card]
@@ -597,6 +649,11 @@ proc model::main {} {
     lappend lines [format "fit_fold_pole_mhz = %.4g" [expr {$fold_pole / (2.0 * acos(-1)) / 1e6}]]
     lappend lines [format "fit_track = %.4g" $track]
     lappend lines [format "fit_rshift_kohm = %.4g" [expr {$rshift / 1e3}]]
+    lappend lines [format "fit_servo_ms = %.4g" [expr {$servo_time * 1e3}]]
+    lappend lines [format "fit_servo_gain = %.4g" [expr {$servo_low / (1.0 - $servo_low)}]]
+    lappend lines [format "fit_vfb_level_v = %.4g" [dict get $point vfb]]
+    lappend lines [format "fit_vfb_mohm = %.4g" [expr {$rvfb / 1e6}]]
+    lappend lines [format "fit_vfb_pf = %.4g" [expr {$cvfb * 1e12}]]
     lappend lines [format "fit_core_gain = %.4g" [expr {1.0 / [lindex $core 0]}]]
     lappend lines [format "fit_core_gbw_mhz = %.4g" [expr {$unity / (2.0 * acos(-1)) / 1e6}]]
     lappend lines [format "fit_second_pole_mhz = %.4g" [expr {$second / (2.0 * acos(-1)) / 1e6}]]

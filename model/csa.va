@@ -1,18 +1,20 @@
 // Behavioural model of the csa charge-sensitive preamplifier, parameters fitted per corner.
 // Valid for a detector of 10 to 33 pF and the line as the testbenches load it (100 ohm to a
-// rail at the quiescent OUT, 10 pF). Beyond the fitted swing OUT is held at the output
-// stage's limits, but the core is not, so the recovery from an overload is not modelled.
+// rail at VREF, 10 pF), with VFB open or driven. Beyond the fitted swing OUT is held at the
+// output stage's limits, but the core is not, so the recovery from an overload is not
+// modelled. The servo is its slow mode as a linear integrator: its power-up timer, fast mode
+// and the clipping of its transconductor are not modelled.
 `include "constants.vams"
 `include "disciplines.vams"
 
-module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
-    inout VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS;
-    electrical VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS;
-    electrical lag, gain, drive, f, tplate;
+module csa(VDD, VSS, VDDI, IN, OUT, TEST, TEST_EN, VFB, VREF, IBIAS);
+    inout VDD, VSS, VDDI, IN, OUT, TEST, TEST_EN, VFB, VREF, IBIAS;
+    electrical VDD, VSS, VDDI, IN, OUT, TEST, TEST_EN, VFB, VREF, IBIAS;
+    electrical lag, gain, drive, f, trim, tplate;
     electrical m1, m2, m3, m4, m5, m6, m7, m8;
 
     // CORE
-    parameter real vin0 = 2.383;         // V, IN at the quiescent point
+    parameter real vsgin = 0.85;         // V, VDDI - IN at the quiescent point
     parameter real vgq = 2.348;          // V, GAIN at the quiescent point
     parameter real a0 = 2.4e-4;          // 1/|A| at vgq
     parameter real a1 = 0.0;             // 1/V, slope of 1/|A| against GAIN
@@ -47,11 +49,20 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
     // FEEDBACK AND INPUT
     parameter real cf = 1.04e-12 from (0:inf);
     parameter real ctest = 1.04e-12 from [0:inf);
-    parameter real cin = 10e-12 from [0:inf);   // IN to VDD, mostly the input device
+    parameter real cin = 10e-12 from [0:inf);   // IN to VDDI, mostly the input device
     parameter real vshift = 0.93;        // V, F above OUT at the quiescent point
     parameter real vout0 = 1.455;        // V, quiescent OUT
     parameter real track = 1.0;          // F against OUT
     parameter real rshift = 38e3 from (0:inf);
+
+    // OUTPUT LEVEL SERVO
+    parameter real tservo = 2e-3 from (0:inf);  // s, the shift's integration time on OUT - VREF
+    parameter real aservo = 500 from (0:inf);   // DC gain from OUT - VREF to the shift
+
+    // DECAY BIAS
+    parameter real vsgrep = 1.9;         // V, F above the replica's gate
+    parameter real rvfb = 10e6 from (0:inf);
+    parameter real cvfb = 1.8e-12 from [0:inf);
 
     // DISCHARGE CHAIN
     parameter real kf = 7e-8 from (0:inf);      // A/V^2 of the whole chain
@@ -65,8 +76,9 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
     parameter real vswitch = 0.1 from (0:inf); // V, width of the enable threshold
     parameter real ribias = 15e3 from (0:inf);
     parameter real idd = 3.0e-3 from [0:inf);
+    parameter real iddi = 1.6e-3 from [0:inf);
 
-    real d, dclip, inverse_gain, veq, vopen, vfloor, vclip, fold_ratio, vfold;
+    real vin0, d, dclip, inverse_gain, veq, vopen, vfloor, vclip, fold_ratio, vfold;
     real phi, kseg, enable;
     real u0, u1, u2, u3, u4, u5, u6, u7, u8, u9;
 
@@ -98,8 +110,9 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
 
     analog begin
         // CORE
-        // The inverse gain is fitted as a polynomial in GAIN and integrated to the input
+        // IN sits one VSG of the input device below VDDI. The inverse gain is fitted as a polynomial in GAIN and integrated to the input
         // error veq. Outside the fitted range it is held at its edge value.
+        vin0 = V(VDDI, VSS) - vsgin;
         d = V(gain, VSS) - vgq;
         dclip = min(max(d, dlow), dhigh);
         inverse_gain = a0 + dclip * (a1 + dclip * (a2 + dclip * (a3 + dclip * (a4 + dclip * (a5 + dclip * a6)))));
@@ -135,8 +148,20 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
         // FEEDBACK AND INPUT
         I(IN, OUT) <+ ddt(cf * V(IN, OUT));
         I(IN, tplate) <+ ddt(ctest * V(IN, tplate));
-        I(IN, VDD) <+ ddt(cin * V(IN, VDD));
-        I(f, VSS) <+ (V(f, VSS) - V(OUT, VSS) - vshift - (track - 1) * (V(OUT, VSS) - vout0)) / rshift;
+        I(IN, VDDI) <+ ddt(cin * V(IN, VDDI));
+        I(f, VSS) <+ (V(f, VSS) - V(OUT, VSS) - vshift - V(trim, VSS) - (track - 1) * (V(OUT, VSS) - vout0)) / rshift;
+
+        // OUTPUT LEVEL SERVO
+        // trim is the servo's change of the shift from vshift, integrated from OUT - VREF
+        // with the transconductor's finite gain.
+        I(trim, VSS) <+ V(VREF, VSS) - V(OUT, VSS) + V(trim, VSS) / aservo;
+        I(trim, VSS) <+ tservo * ddt(V(trim, VSS));
+
+        // DECAY BIAS
+        // The replica's gate sits vsgrep below F and reaches VFB through rvfb, so a source on
+        // the pin overrides it.
+        I(VFB, VSS) <+ (V(VFB, VSS) - V(f, VSS) + vsgrep) / rvfb;
+        I(VFB, VSS) <+ ddt(cvfb * V(VFB, VSS));
 
         // DISCHARGE CHAIN
         // Nine equal segments with their node capacitance, as drawn, so the chain's DC
@@ -180,5 +205,6 @@ module csa(VDD, VSS, IN, OUT, TEST, TEST_EN, VFB, IBIAS);
         // PINS AND SUPPLY
         I(IBIAS, VSS) <+ V(IBIAS, VSS) / ribias;
         I(VDD, VSS) <+ idd;
+        I(VDDI, VSS) <+ iddi;
     end
 endmodule

@@ -91,6 +91,32 @@ proc core_fit {name} {
     return [list $code $result]
 }
 
+# Runs the servo fit on one case copied into a fresh folder as servo_ac.txt.
+proc servo_fit {name} {
+    set folder [makeDirectory servo_fit]
+    if {$name ne ""} {
+        file copy -force [file join $::cases $name] [file join $folder servo_ac.txt]
+    }
+    set model::folder $folder
+    set code [catch {
+        fit::servo_constants {*}[model::fit_servo] 0.94
+    } result]
+    removeDirectory servo_fit
+    return [list $code $result]
+}
+
+# A one-pole magnitude, low / sqrt(1 + (f/corner)^2), at 20 points a decade from start.
+proc pole_points {low corner start decades} {
+    set frequencies {}
+    set magnitudes {}
+    for {set index 0} {$index <= 20 * $decades} {incr index} {
+        set f [expr {$start * 10 ** ($index / 20.0)}]
+        lappend frequencies $f
+        lappend magnitudes [expr {$low / sqrt(1.0 + ($f / $corner) ** 2)}]
+    }
+    return [list $frequencies $magnitudes]
+}
+
 # POLYNOMIAL
 test polynomial-cubic {a cubic is recovered term by term} -body {
     set xs {}
@@ -201,6 +227,83 @@ test half-frequency-never {a magnitude that never halves fails} -body {
 test half-frequency-zero {a sweep that starts at zero fails} -body {
     fit::half_frequency {1e3 1e4 1e5} {0.0 0.0 0.0}
 } -returnCodes error -match glob -result {*starts at zero*}
+
+# ONE POLE
+test one-pole-known {the low value and time constant of an RC come back} -body {
+    lassign [pole_points 10e6 [expr {1.0 / (2.0 * acos(-1) * 10e6 * 2e-12)}] 10 6] frequencies magnitudes
+    lassign [fit::one_pole $frequencies $magnitudes] low time
+    list [near $low 10e6 1e-3] [near $time 20e-6 0.01]
+} -result {1 1}
+
+test one-pole-corner {the time constant is 1/(2 pi) of the corner's period, not half of it} -body {
+    lassign [pole_points 1.0 59.0 0.01 6] frequencies magnitudes
+    near [lindex [fit::one_pole $frequencies $magnitudes] 1] [expr {1.0 / (2.0 * acos(-1) * 59.0)}] 0.01
+} -result 1
+
+test one-pole-late {a sweep that starts within a decade of its corner fails} -body {
+    lassign [pole_points 1.0 59.0 10.0 3] frequencies magnitudes
+    fit::one_pole $frequencies $magnitudes
+} -returnCodes error -match glob -result {*within a decade*}
+
+test one-pole-flat {a response that never falls fails} -body {
+    fit::one_pole {1 10 100 1000} {1.0 1.0 1.0 1.0}
+} -returnCodes error -match glob -result {*never falls*}
+
+test one-pole-garbled {a value that is not a number fails} -body {
+    fit::one_pole {1 10 100 1000} {1.0 nan 0.5 0.1}
+} -returnCodes error -match glob -result {*not a number*}
+
+test one-pole-unpaired {a sweep with fewer magnitudes than frequencies fails} -body {
+    fit::one_pole {1 10 100 1000} {1.0 0.9 0.5}
+} -returnCodes error -match glob -result {*three or more*}
+
+# OUTPUT LEVEL SERVO
+# The model's closed loop for k = 500, tservo = 3 ms and track = 0.9: A = k/track, OUT/VREF
+# at DC A/(1 + A), and a time constant of tservo track A/(1 + A).
+test servo-known {k and tservo come back from the model's own closed loop} -body {
+    set loop [expr {500.0 / 0.9}]
+    set low [expr {$loop / (1.0 + $loop)}]
+    set time [expr {3e-3 * 0.9 * $low}]
+    lassign [fit::servo_constants 0.01 $low $time 0.9] gain integrator
+    list [near $gain 500.0 1e-9] [near $integrator 3e-3 1e-9]
+} -result {1 1}
+
+test servo-track {the tracking divides the integrator's time, it does not multiply it} -body {
+    lassign [fit::servo_constants 0.01 0.998 2e-3 0.5] gain integrator
+    list [near $gain [expr {0.5 * 0.998 / 0.002}] 1e-9] [near $integrator [expr {2e-3 * (1.0 + 0.002 / 0.998) / 0.5}] 1e-9]
+} -result {1 1}
+
+test servo-unity {a servo that passes VREF exactly, of no finite gain, fails} -body {
+    fit::servo_constants 0.01 1.0 2e-3 0.94
+} -returnCodes error -match glob -result {*finite gain*}
+
+test servo-garbled {a servo figure that is not a number fails} -body {
+    fit::servo_constants 0.01 0.998 {} 0.94
+} -returnCodes error -match glob -result {*not a number*}
+
+test servo-table {the servo's constants come from its sweep} -body {
+    lassign [servo_fit model_servo_ac.txt] code result
+    lassign $result gain integrator
+    set loop [expr {0.998 / 0.002}]
+    list $code [near $gain [expr {$loop * 0.94}] 1e-4] \
+        [near $integrator [expr {(1.0 + 1.0 / $loop) / (2.0 * acos(-1) * 59.0) / 0.94}] 0.01]
+} -result {0 1 1}
+
+test servo-high-start {a sweep that starts where the pole still droops fails} -body {
+    fit::servo_constants 5.0 0.998 2e-3 0.94
+} -returnCodes error -match glob -result {*starts too high*}
+
+test servo-table-unity {a pure integrator's sweep shows no DC gain and fails} -body {
+    servo_fit model_servo_ac_unity.txt
+} -match glob -result {1 *starts too high*}
+
+test servo-table-garbled {a garbled servo sweep fails} -body {
+    lindex [servo_fit model_servo_ac_garbled.txt] 0
+} -result 1
+
+test servo-table-missing {a missing servo sweep fails} -body {
+    servo_fit ""
+} -match glob -result {1 *missing file*}
 
 # CROSSOVER
 test unity-integrator {an integrator with Cf/Cin = 1/40 crosses at GBW/40} -body {

@@ -277,6 +277,51 @@ proc fit::half_frequency {frequencies magnitudes {share 0.5}} {
     error "the magnitude never falls to $share of its first value within the sweep"
 }
 
+# Low-frequency value and time constant of a response that falls as one pole, the time
+# constant from the frequency where the magnitude is 1/sqrt(2) of its first value. The sweep
+# must start a decade or more below that frequency.
+proc fit::one_pole {frequencies magnitudes} {
+    if {[llength $frequencies] != [llength $magnitudes] || [llength $frequencies] < 3} {
+        error "the one-pole sweep needs three or more points with a magnitude each"
+    }
+    foreach value [concat $frequencies $magnitudes] {
+        if {![is_number $value]} {
+            error "the one-pole sweep holds $value, which is not a number"
+        }
+    }
+    set corner [half_frequency $frequencies $magnitudes [expr {sqrt(0.5)}]]
+    if {[lindex $frequencies 0] > $corner / 10.0} {
+        error "the one-pole sweep starts at [lindex $frequencies 0] Hz, within a decade of its corner at [format %.4g $corner] Hz"
+    }
+    return [list [lindex $magnitudes 0] [expr {1.0 / (2.0 * acos(-1) * $corner)}]]
+}
+
+# OUTPUT LEVEL SERVO
+# The model's servo is tservo dtrim/dt = OUT - VREF - trim/k, trim adding to the shift, and
+# OUT falls by trim/track. The transistors' closed loop from VREF to OUT gives its value low
+# at DC, A/(1 + A), and its time constant. The sweep's first frequency must lie low enough
+# that the pole's own droop there is a tenth of 1 - low or less, otherwise low does not show
+# the DC gain. Returns k and tservo.
+proc fit::servo_constants {start low time track} {
+    foreach value [list $start $low $time $track] {
+        if {![is_number $value]} {
+            error "the servo's figures hold $value, which is not a number"
+        }
+    }
+    if {$low <= 0.5 || $low >= 1.0} {
+        error "OUT follows VREF by $low at DC, which no servo of finite gain above 1 gives"
+    }
+    if {$time <= 0.0 || $track <= 0.0} {
+        error "the servo needs a positive time constant and tracking"
+    }
+    set droop [expr {0.5 * (2.0 * acos(-1) * $start * $time) ** 2}]
+    if {$droop > 0.1 * (1.0 - $low)} {
+        error "the servo sweep starts too high at $start Hz to show the DC gain"
+    }
+    set loop [expr {$low / (1.0 - $low)}]
+    return [list [expr {$loop * $track}] [expr {$time * (1.0 + 1.0 / $loop) / $track}]]
+}
+
 # MAIN LOOP
 # The loop's constants are a dict: inverse_gain of the core, stage_gain into the line,
 # feedback_cap from OUT to IN, chain conductance, input_cap (every capacitance on IN, the
