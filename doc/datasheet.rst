@@ -499,7 +499,8 @@ five corners, extracted core), which is outside CI.
 Behavioural model
 -----------------
 
-``model/csa.va`` is a Verilog-A module with the macro's eight pins, compiled with OpenVAF.
+``model/csa.va`` is a Verilog-A module with the macro's ten pins in the macro's order,
+compiled with OpenVAF.
 ``make model`` writes ``build/model/csa.osdi``. Its parameters depend on the corner: the model
 testbench writes them as a ``.model csa_fitted csa`` card into its run folder
 (``csa_fitted.spice``), and the card is used with the compiled model in ngspice as follows::
@@ -508,11 +509,12 @@ testbench writes them as a ``.model csa_fitted csa`` card into its run folder
     pre_osdi build/model/csa.osdi
     .endc
     .include csa_fitted.spice
-    Nmacro VDD VSS IN OUT TEST TEST_EN VFB IBIAS csa_fitted
+    Nmacro VDD VSS VDDI IN OUT TEST TEST_EN VFB VREF IBIAS csa_fitted
 
 The model holds the core's gain and fold feedback against level, the output stage's transfer
 into 100 ohm and its limits, the discharge chain as nine nonlinear segments, Cf, Ctest and the
-test switch. The main loop has two poles: the core's own and one that stands for the fold
+test switch, the output level servo in its slow mode and the decay bias on VFB. The main loop
+has two poles: the core's own and one that stands for the fold
 node, the follower and the shifter together. Both are fitted so that the crossover and phase
 margin of ``loop`` at 33 pF are those of the transistors. FOLD also falls about 3.8 times as
 far as IN rises, up to a pole of 130 to 180 MHz, which multiplies the input device's
@@ -520,18 +522,60 @@ gate-drain capacitance in the loop's band. The model carries that path, and the 
 IN is trimmed so that the crossover of ``loop`` at 10 pF comes out right as well. How each part
 is fitted is in ``doc/architecture.rst``.
 
+The input side is referred to VDDI: the quiescent IN sits a fitted VSG below VDDI, and the rest
+of IN's capacitance goes to VDDI. The servo is an integrator of OUT - VREF that adds to the
+shift, with the finite DC gain and the closed-loop time constant that the transistors show
+from VREF to OUT at the quiescent point. The decay bias is a level F - V_rep that drives VFB
+through R_vfb with C_vfb to VSS, so a source on the VFB pin overrides it as it overrides the
+replica. The servo and decay-bias figures below come from the same runs (fitted from the
+macro with the extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Fitted figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - servo's closed-loop time constant, VREF to OUT (ms)
+     - 2.70
+     - 3.40
+     - 2.35
+   * - servo's DC loop gain
+     - 596
+     - 501
+     - 663
+   * - VFB, open (V)
+     - 0.376
+     - 0.273
+     - 0.525
+   * - resistance at VFB (Mohm)
+     - 10.0
+     - 12.8
+     - 7.08
+   * - capacitance at VFB (pF)
+     - 2.14
+     - 2.34
+     - 1.95
+
 The model is valid under these conditions:
 
-- a detector of 10 to 33 pF, with the line as the testbenches load it (100 ohm to a rail at
-  the quiescent OUT, 10 pF)
+- a detector of 10 to 33 pF, with the line as the testbenches load it (100 ohm to a rail that
+  VREF follows, 10 pF), VDDI behind its board filter, and VFB open or driven
 - charges from zero to full scale (about 0.85 pC at tt)
-- beyond full scale, OUT is held at the output stage's limits into the line, 0.077 to
-  1.597 V at tt, but the core is not limited, so the recovery from an overload is not modelled
-- no noise, no supply rejection and no start-up, and the supply current is a constant
+- beyond full scale, OUT is held at the output stage's limits into the line, 0.074 to
+  1.54 V at tt, but the core is not limited, so the recovery from an overload is not modelled
+- the servo in its slow mode after power-up; the power-up timer and the fast mode are not
+  modelled, nor is the clipping of the servo's transconductor (at about 70 mV of error, and a
+  tenth of that rate with OUT below VREF), so the baseline shift after an overload or under a
+  pulse train is larger in the model than in the macro
+- no noise and no start-up, and each supply current is a constant; IN follows VDDI as in
+  the macro, but the model's supply rejection was not compared with the transistors'
 
 The model against the transistors, from ``signoff sim signoff/csa.toml model --corner
-CORNER`` on the macro with the extracted core. ss_cold and fs_hot were not run with this
-version of the model.
+CORNER`` on the macro with the extracted core and the ten-pin model. ss_cold and fs_hot were
+not run with this version of the model.
 
 .. list-table::
    :header-rows: 1
@@ -544,19 +588,19 @@ version of the model.
      - ff_cold
    * - rise time, 100 fC, 33 pF, model / transistors (ns)
      -
-     - 15.98 / 15.52
-     - 15.90 / 14.78
-     - 16.30 / 16.02
+     - 15.99 / 15.49
+     - 15.98 / 14.85
+     - 16.29 / 15.96
    * - rise-time error, 33 pF (%)
      - at most 10
-     - 3.0
-     - 7.5
-     - 1.7
+     - 3.2
+     - 7.6
+     - 2.1
    * - peak gain, 100 fC, 10 pF, model / transistors (mV/fC)
      -
      - 0.986 / 0.962
-     - 0.897 / 0.880
-     - 1.094 / 1.080
+     - 0.895 / 0.879
+     - 1.094 / 1.079
    * - peak-gain error, 10 pF (%)
      - at most 2
      - **2.5**
@@ -564,9 +608,9 @@ version of the model.
      - 1.3
    * - charge-gain error, 100 fC and full scale, 33 pF (%)
      - at most 2
-     - 0.042
-     - 0.63
-     - 0.050
+     - 0.10
+     - 0.62
+     - 0.15
    * - rise-time error, 10 pF (%)
      -
      - 26
@@ -574,14 +618,17 @@ version of the model.
      - 21
    * - core-gain fit residual, RMS of 1/A (%)
      - at most 2
-     - 0.012
-     - 0.17
-     - 0.007
+     - 0.019
+     - 0.12
+     - 0.005
    * - phase margin at 10 pF, model / transistors (deg)
      -
-     - 66.3 / 65.0
-     - 62.1 / 61.3
-     - 71.0 / 69.8
+     - not kept
+     - 62.4 / 61.5
+     - 71.1 / 69.8
+
+The tt run's phase margins at 10 pF were not kept; the run before the pins changed gave
+66.3 / 65.0 degrees there.
 
 The one-pole model it replaced was 53 % slow at 33 pF at ss_hot and 27 % at ff_cold, and
 could not overshoot. Its peak gain at 10 pF was 5.0 % low at ss_hot and agreed within 0.01 %

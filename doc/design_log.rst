@@ -512,3 +512,29 @@ Model peak gain at 10 pF
 - Run: ``signoff sim`` of the model testbench at tt and ss_hot. The 10 fC steps and the run
   without the line are the testbench's step decks at tt in plain ngspice, with the charge
   divided by ten or a copy of the fixture.
+
+Model servo as a pure integrator
+--------------------------------
+
+- Symptom: with the ten-pin model, the operating point of the linearity testbench on the
+  model failed (gmin and source stepping), ngspice reported a singular matrix at the model's
+  trim node and VREF, and the 100 fC step was not measured.
+- Cause: the servo was written as tservo dtrim/dt = OUT - VREF alone, so at DC the trim
+  node's own row carries no term in trim.
+- Fix: the servo keeps the finite DC gain that the transistors show. The closed loop from
+  VREF to OUT gives 0.9983 at 10 mHz at tt, a loop gain of 596, and the model's
+  tservo dtrim/dt = OUT - VREF - trim/k is fitted to it. The fit fails on a sweep that starts
+  too high to show that gain.
+- Run: ``signoff sim signoff/csa.toml model --corner tt``, then the model's linearity deck in
+  plain ngspice in the same run folder with the refitted card.
+
+Model operating point with VFB open
+-----------------------------------
+
+- Symptom: the model's operating point in the fixture reaches its solution only by source
+  stepping. Dynamic and true gmin stepping fail, which ngspice logs as warnings.
+- Cause: the servo and the decay bias together. With VFB driven by a source, or with the
+  servo's gain set to 1e-3, gmin stepping completes.
+- Fix: none. Source stepping converges at tt, ss_hot and ff_cold, and the quiescent check
+  (OUT within 5 mV of the rail) and the figures read after it show the point is the right one.
+- Run: op-only copies of the model's linearity deck at tt in plain ngspice, three variants.

@@ -85,19 +85,19 @@ its limit; those rows are listed in `signoff/pending`.
 | rise time, slower of 100 fC and full scale (ns) | at most 40 | 16.8 | 16.1 | 16.9 | 12.2 | 19.0 |
 | ENC, CR-RC 1 us (e- rms) | at most 1000 | 368 | 384 | 356 | 310 | 406 |
 | test-mode gain error, worst of 20 mismatch samples (%) | at most 2 | 0.29 | 0.24 | 0.33 | 0.26 | 0.29 |
-| INL, model, least-squares line (%) | at most 0.2 | 0.017 | 0.066 | 0.008 | | |
+| INL, model, least-squares line (%) | at most 0.2 | 0.023 | 0.053 | 0.012 | | |
 | quiescent power (mW) | at most 20 | 9.97 | | | | |
-| model against transistors, charge gain (%) | at most 2 | 0.042 | 0.63 | 0.050 | | |
+| model against transistors, charge gain (%) | at most 2 | 0.10 | 0.62 | 0.15 | | |
 | output-stage loop margin, worst of 0, 10, 20 pF and both points (deg) | at least 45 | 62.7 | 69.3 | 55.6 | 62.5 | 65.9 |
 | start-up, within 10 mV after a 10 us ramp (us) | at most 2000 | 657 | 859 | 460 | 699 | 804 |
 | rise time, stretch (ns) | at most 20 | 16.8 | 16.1 | 16.9 | 12.2 | 19.0 |
 | PSRR at 100 kHz, stretch (dB) | at least 40 | **-31.5** | **-30.5** | **-32.4** | **-30.5** | **-31.5** |
 | ENC with the thermal noise restored (e- rms) | at most 1000 | 403 | 423 | 388 | 338 | 446 |
 | INL, transistors, least-squares line (%) | at most 0.2 | 0.017 | 0.065 | 0.008 | 0.027 | 0.023 |
-| model INL against transistor INL (%) | at most 0.05 | 0.0002 | 0.0011 | 0.0004 | | |
-| model against transistors, rise time, 33 pF (%) | at most 10 | 3.0 | 7.5 | 1.7 | | |
+| model INL against transistor INL (%) | at most 0.05 | 0.0033 | 0.0052 | 0.0073 | | |
+| model against transistors, rise time, 33 pF (%) | at most 10 | 3.2 | 7.6 | 2.1 | | |
 | model against transistors, peak gain, 10 pF (%) | at most 2 | **2.5** | 1.9 | 1.3 | | |
-| model's core-gain fit residual (%) | at most 2 | 0.012 | 0.17 | 0.007 | | |
+| model's core-gain fit residual (%) | at most 2 | 0.019 | 0.12 | 0.005 | | |
 | VFB level (V) | 0.1 to 3.05 | 0.405 | 0.345 | 0.457 | 0.189 | 0.451 |
 | smallest saturation margin on the signal path (V) | at least 0.1 | 0.146 | 0.172 | 0.115 | 0.131 | 0.130 |
 | follower current change, 0 to 8 mA load (%) | at most 5 | 1.65 | 1.55 | 1.85 | 1.45 | 1.81 |
@@ -109,9 +109,11 @@ its limit; those rows are listed in `signoff/pending`.
 The rows from the restored ENC down are the project's own. The INL and model rows come from
 the Verilog-A model (`model/csa.va`), which the `model` testbench fits at each corner from
 block simulations of the macro with the extracted core and then runs beside the transistors.
-Since the model gained its second pole, the fold node's direct path and its output limits,
-those rows were run with `signoff sim signoff/csa.toml model` at tt, ss_hot and ff_cold only;
-ss_cold and fs_hot are blank until the next full run. The model's peak gain at 10 pF misses
+The model has the macro's ten pins. Its input side is referred to VDDI, the output-level
+servo is a slow integrator of OUT - VREF on the shift, and VFB left open is driven by the
+decay bias's level through its resistance and capacitance, so a source on the pin overrides
+it. Since that change the model rows were run with `signoff sim signoff/csa.toml model` at
+tt, ss_hot and ff_cold only; ss_cold and fs_hot are blank until the next full run. The model's peak gain at 10 pF misses
 at tt and is pending (`doc/design_log.rst`). The charge-gain window is narrower than the
 MIM capacitor's corner spread (the area term alone spreads 1/Cf by 1.253 to 1 against a
 1.235 to 1 window), so no untrimmed gain meets it at both capacitor corners; the gain is
