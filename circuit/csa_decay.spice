@@ -1,4 +1,4 @@
-.subckt csa_decay VDD VSS VDDI F VFB VBB VBO
+.subckt csa_decay VDD VSS F VFB VBB VBO
 
 * REPLICA OF ONE MF SEGMENT
 * The source and n-well sit on F, which equals IN at DC, so Mf's VSG equals the replica's and

@@ -62,7 +62,6 @@ N 430 20 470 20 {lab=VBC}
 N 430 40 470 40 {lab=VBB}
 N 1800 -120 1800 -100 {lab=VDD}
 N 1800 20 1800 40 {lab=VSS}
-N 1860 -120 1860 -100 {lab=VDDI}
 N 1630 -60 1670 -60 {lab=F}
 N 1930 -60 1970 -60 {lab=VFB}
 N 1630 -40 1670 -40 {lab=VBB}
@@ -153,21 +152,20 @@ C {devices/lab_pin.sym} 470 40 0 1 {name=l56 lab=VBB}
 C {csa_decay.sym} 1800 0 0 0 {name=Xdecay}
 C {devices/lab_pin.sym} 1800 -120 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1800 40 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 1860 -120 0 1 {name=l59 lab=VDDI}
-C {devices/lab_pin.sym} 1630 -60 0 0 {name=l60 lab=F}
-C {devices/lab_pin.sym} 1970 -60 0 1 {name=l61 lab=VFB}
-C {devices/lab_pin.sym} 1630 -40 0 0 {name=l62 lab=VBB}
-C {devices/lab_pin.sym} 1630 -20 0 0 {name=l63 lab=VBO}
+C {devices/lab_pin.sym} 1630 -60 0 0 {name=l59 lab=F}
+C {devices/lab_pin.sym} 1970 -60 0 1 {name=l60 lab=VFB}
+C {devices/lab_pin.sym} 1630 -40 0 0 {name=l61 lab=VBB}
+C {devices/lab_pin.sym} 1630 -20 0 0 {name=l62 lab=VBO}
 C {csa_test.sym} 300 -500 0 0 {name=Xtest}
-C {devices/lab_pin.sym} 300 -580 0 1 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 300 -440 0 1 {name=l65 lab=VSS}
-C {devices/lab_pin.sym} 130 -520 0 0 {name=l66 lab=TEST}
-C {devices/lab_pin.sym} 130 -500 0 0 {name=l67 lab=TEST_EN}
-C {devices/lab_pin.sym} 470 -520 0 1 {name=l68 lab=TPLATE}
+C {devices/lab_pin.sym} 300 -580 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 300 -440 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 130 -520 0 0 {name=l65 lab=TEST}
+C {devices/lab_pin.sym} 130 -500 0 0 {name=l66 lab=TEST_EN}
+C {devices/lab_pin.sym} 470 -520 0 1 {name=l67 lab=TPLATE}
 C {csa_wires.sym} 1300 250 0 0 {name=Xwires}
-C {devices/lab_pin.sym} 1300 330 0 1 {name=l69 lab=VSS}
-C {devices/lab_pin.sym} 1130 190 0 0 {name=l70 lab=IN}
-C {devices/lab_pin.sym} 1130 210 0 0 {name=l71 lab=GAIN}
-C {devices/lab_pin.sym} 1130 230 0 0 {name=l72 lab=FOLD}
-C {devices/lab_pin.sym} 1130 250 0 0 {name=l73 lab=A}
-C {devices/lab_pin.sym} 1130 270 0 0 {name=l74 lab=OUT}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l68 lab=VSS}
+C {devices/lab_pin.sym} 1130 190 0 0 {name=l69 lab=IN}
+C {devices/lab_pin.sym} 1130 210 0 0 {name=l70 lab=GAIN}
+C {devices/lab_pin.sym} 1130 230 0 0 {name=l71 lab=FOLD}
+C {devices/lab_pin.sym} 1130 250 0 0 {name=l72 lab=A}
+C {devices/lab_pin.sym} 1130 270 0 0 {name=l73 lab=OUT}
