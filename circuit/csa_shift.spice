@@ -18,5 +18,5 @@ XS6 S5 OUT VSS sky130_fd_pr__res_high_po w=1 l=18.52
 * While the output is clipped high the follower takes all of I1 and its drain DF falls about
 * 1 V, which turns this device on and lifts F, so the DC loop charges IN through Mf faster.
 * In normal operation DF sits 0.3 to 0.45 V below VDD and the device is off.
-XPA F DF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XPA F DF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ up to about 20 uA with DF 1 V down, under 1 nA in normal operation
 .ends csa_shift
