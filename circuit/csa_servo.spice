@@ -46,17 +46,15 @@ XPAO TRIM PA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.5
 * FAST TRANSCONDUCTOR
 * Symmetric and about a hundred times the slow one. It is on only while FAST is high, so
 * that start-up recovers from the trim's excursion in either direction at the same rate.
-XFA FP2 VREF TAILF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ long, for about 0.3 uS at 63 nA and a linear range near 0.2 V
+XFA FP1 VREF TAILF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ long, for about 0.3 uS at 63 nA and a linear range near 0.2 V
 XFB FK OUT TAILF VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 $ matches XFA
 XSW TAILF FAST TF VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ small, for little charge at the mode change
 XTFA TF NF TF1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ fast tail, four units in series, 63 nA
 XTFB TF1 NF TF2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ stack unit
 XTFC TF2 NF TF3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ stack unit
 XTFD TF3 NF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 $ stack unit
-XFP1 FP1 FP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ mirror unit, L 8 for a small VSD error
-XFP2 FP2 FP2 FP1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ second diode, so XFPO's drain sits at XFP1's
-XFPO FPX FP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ one unit, symmetric with the sink side
-XFPC TRIM FP2 FPX VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ cascode of XFPO
+XFP1 FP1 FP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ mirror unit, L 8 for output resistance
+XFPO TRIM FP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 $ one unit, symmetric with the sink side; no cascode, because TRIM comes within one VSG of VDD at sf and -40 C
 XFS FP1 FAST VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58 $ turns the mirror off at once in slow mode; left alone, its gate charge would reach TRIM over tens of us
 * XPK stops the sink when TRIM reaches the level that passes about 60 uA, so the trim cannot
 * wind up while OUT is clipped high at power-up.

@@ -379,3 +379,68 @@ Model charge gain 0.7 % high
   OUT and the shifter's source resistance. The model carries all three.
 - Run: model testbench at the five corners. Gain error 0.007 to 0.015 %, INL within 0.004 %
   of the transistors' (``signoff run signoff/csa.toml``).
+
+Servo wind-up at power-up
+-------------------------
+
+- Symptom: ``startup`` at tt ended with OUT at 0.074 V and IN at 3.0 V, where the input device
+  is off. The servo had driven the trim to over 70 uA.
+- Cause: while IN charges through Mf, OUT is clipped high and does not answer the shift, so
+  the integrator kept raising the trim. When IN reached its level the shift was far too
+  large, OUT went to its low clip, and the slow correction for OUT below VREF (a tenth of the
+  other direction) could not undo it before the timer chose slow mode.
+- Fix: a symmetric fast transconductor that runs only in fast mode, a floor on TRIM (XPK)
+  near 60 uA of trim, and a start-up hold that keeps the trim at the floor until about 1 ms,
+  so F is high while IN charges. The slow transconductor keeps the 1 to 10 clip.
+- Run: ``signoff sim`` of ``startup`` at the five corners on the schematic core, 1205 to
+  1500 us.
+
+Mode change stepped OUT by 13 mV
+--------------------------------
+
+- Symptom: at the change to slow mode OUT rose 11 to 13 mV within 100 us at tt, and later the
+  slow servo drifted OUT by 8 mV away from VREF at ss_hot.
+- Cause: when the fast tail stopped, the fast mirror's diode kept sourcing its gate charge
+  into TRIM for tens of us (about 60 fC). In slow mode XPK, with its gate still biased, passed
+  0.2 to 0.4 nA of subthreshold current from TRIM, several times the slow transconductor's
+  clip.
+- Fix: XFS pulls the fast mirror's gate to VDD in slow mode, XPKS pulls XPK's gate to VDD, and
+  XPK is 1/1 so that its gate swing couples less charge.
+- Run: ``servo`` at the five corners, a step of 2.0 to 3.3 mV.
+
+Schmitt inverter flipped during a time step
+-------------------------------------------
+
+- Symptom: in ``startup`` at ff_cold FAST fell at 1.05 ms with TIMER at 1.49 V, far below the
+  rising threshold, and the servo then latched OUT low. Moving the flip by a different load
+  or time step moved the failure to ss_cold in the servo testbench.
+- Cause: inside its hysteresis band the inverter has two DC solutions, and with a few fF on
+  its nodes a 1 us time step let Newton land on the other one.
+- Fix: weak feedback devices (a narrow band), 0.3 pF on the inverter's output and a two-stage
+  buffer to the mode switches, with the timer capacitor resized for the lower threshold.
+- Run: ``startup`` and ``servo`` at the five corners, mode change at 1.68 to 1.97 ms.
+
+Full-scale error on the schematic core
+--------------------------------------
+
+- Symptom: ``pulse`` gives a full-scale error of 1.36 to 1.78 % at the five corners on the
+  schematic core with the servo in place (limit 1 %). The full-scale step has the small
+  step's peak gain (0.948 mV/fC at tt), while the testbench sizes the charge from the
+  exponential taken back to the peak (0.963 mV/fC), so the decay has a faster part in its
+  first 0.5 us.
+- Cause: not found. It is not the servo: the same error appears with TRIM held by a large
+  capacitor in the testbench (1.59 % at tt), with VFB driven from a source 1.05 V below the
+  rail (1.72 %), and with F loaded to follow OUT by 0.95 as the old shifter did (1.52 %).
+- Fix: none yet.
+- Run: ``pulse`` at the five corners and the three variants at tt, schematic core.
+
+Fast-mode offset at sf and -40 C
+--------------------------------
+
+- Symptom: at the sf_cold_low crossing OUT sat 42 to 67 mV below VREF in fast mode, and
+  ``startup`` there failed its final check.
+- Cause: the fast mirror's output cascode sat at the slow PMOS's two VSG below VDD, while TRIM
+  sits only one VSG and the trim's degeneration below VDD, so the cascode left saturation and
+  the sourcing side fell short.
+- Fix: the fast mirror has no cascode. Its VSD error costs under 1 mV at the mode change.
+- Run: ``startup`` at sf_cold_low (1002 us) and ``servo`` there with VREF at 1.45 V.
