@@ -432,7 +432,8 @@ Full-scale error on the schematic core
   capacitor in the testbench (1.59 % at tt), with VFB driven from a source 1.05 V below the
   rail (1.72 %), and with F loaded to follow OUT by 0.95 as the old shifter did (1.52 %).
 - Fix: none yet.
-- Run: ``pulse`` at the five corners and the three variants at tt, schematic core.
+- Run: ``pulse`` at the five corners (1.36 to 1.78 %) and the three variants at tt, schematic
+  core.
 
 Fast-mode offset at sf and -40 C
 --------------------------------
