@@ -70,11 +70,13 @@ proc model::blocks {} {
     return $blocks
 }
 
-# The compiled model in place of the macro's subcircuit.
+# The compiled model in place of the macro's subcircuit. Gear integration, because with the
+# trapezoidal rule the step decks at ff_cold collapsed to femtosecond time steps before the
+# charge arrived.
 proc model::behavioural {header osdi card} {
     variable pins
-    return [list ".include $header" {.control} "pre_osdi $osdi" {.endc} ".include $card" \
-        ".subckt csa [join $pins]" "Nmodel [join $pins] csa_fitted" {.ends csa}]
+    return [list ".include $header" {.option method=gear} {.control} "pre_osdi $osdi" {.endc} \
+        ".include $card" ".subckt csa [join $pins]" "Nmodel [join $pins] csa_fitted" {.ends csa}]
 }
 
 # NGSPICE

@@ -52,12 +52,16 @@ The figures hold for the testbench fixture, so the load board reproduces it.
      - Connection during the test
    * - VDD
      - the supply under test, 3.15 to 3.45 V
+   * - VDDI
+     - from VDD through two sections of 20 ohm and 4.7 uF
    * - IBIAS
      - 100 uA into the pin
    * - OUT
-     - 100 ohm to a rail held at the quiescent OUT, 10 pF of line capacitance
+     - 100 ohm to a rail at 1.35 to 1.45 V, 10 pF of line capacitance
+   * - VREF
+     - tied to that rail through 1 kohm
    * - VFB
-     - 1.05 V below that rail
+     - open
    * - IN
      - 33 pF to VSS and nothing else
    * - TEST
@@ -68,7 +72,8 @@ The figures hold for the testbench fixture, so the load board reproduces it.
 Sequence
 --------
 
-1. Ramp VDD, IBIAS, the rail and VFB together with TEST and TEST_EN at 0 V, and wait 10 ms.
+1. Ramp VDD, IBIAS and the rail together with TEST and TEST_EN at 0 V, and wait 10 ms, which
+   is well past the servo's change to slow mode (1.7 to 2.1 ms).
 2. Assert TEST_EN and wait 10 us.
 3. Average OUT over the 1 us that ends 10 ns before the step. This is the baseline.
 4. Step TEST from 0 to 10 mV.
@@ -337,8 +342,8 @@ What the test cannot see
   the die.
 - The detector. Its capacitance, its connection to IN and its leakage are outside the
   injection, which acts on the die's side of IN.
-- The decay and VFB. The reading ends at the peak, within 0.1 us, long before the 5 to 20 us
-  decay acts, so a VFB off its setting or a change in Mf is not seen. The decay after the test
+- The decay and its bias. The reading ends at the peak, within 0.1 us, long before the 5 to
+  20 us decay acts, so a fault in the decay bias or a change in Mf is not seen. The decay after the test
   step could be read, but this procedure does not, and no run here gives limits for it.
 - Full scale. The test moves OUT by under 10 mV and the line current by about 0.1 mA, so the
   linearity over 0.8 V, the output stage's regulation up to 8 mA and the headroom at full scale
