@@ -96,18 +96,22 @@ Pins
    * - VDD
      - supply
      - 3.15 to 3.45 V
-     -
+     - output stage, shifter, servo, bias
    * - VSS
      - ground
      - 0 V
      - also the substrate
+   * - VDDI
+     - supply
+     - VDD less about 65 mV, 1.63 mA
+     - PMOS side of the folded cascode, filtered on the board
    * - IN
      - analog input
-     - quiescent 2.05 to 2.47 V
+     - quiescent 1.95 to 2.7 V
      - detector electrode, DC coupled
    * - OUT
      - analog output
-     - quiescent 1.24 to 1.51 V, swings 0.8 V down
+     - quiescent at VREF, swings 0.8 V down
      - drives the 100 ohm line
    * - TEST
      - analog input
@@ -119,48 +123,27 @@ Pins
      - high connects TEST to Ctest, low grounds its plate
    * - VFB
      - analog input
-     - 1.05 V below the quiescent OUT (table below)
-     - gate of the discharge device, sets the decay
+     - open, 0.16 to 0.52 V (table below), or driven
+     - gate of the discharge device; the on-chip decay bias sets it when open
+   * - VREF
+     - analog input
+     - 1.35 to 1.45 V, no DC current
+     - sets the quiescent OUT; tie it to the line's rail
    * - IBIAS
      - bias input
      - 100 uA into the pin
      - reference for every bias current
 
-The line's rail and VFB depend on the die's quiescent OUT:
+The board ties VREF to the line's rail and holds both at one level from 1.35 to 1.45 V for
+every die, corner and temperature. It filters VDDI from VDD by two sections of 20 ohm and
+4.7 uF, where 4.7 uF is the effective capacitance at 3.3 V of bias (a ceramic part rated
+10 uF). VFB is left open. A source on VFB overrides the decay bias through its 10 Mohm: a
+lower VFB shortens the decay and a higher one lengthens it, up to the level where Mf cuts off
+(about 0.4 V at sf, -40 C, 3.15 V, where IN is lowest).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14 14 14
+Open VFB, from ``board`` (extracted core, VREF 1.35 and 1.45 V):
 
-   * - Level (V)
-     - tt
-     - ss_hot
-     - ff_cold
-     - ss_cold
-     - fs_hot
-   * - quiescent OUT, and the line's rail
-     - 1.455
-     - 1.395
-     - 1.507
-     - 1.239
-     - 1.501
-   * - VFB
-     - 0.405
-     - 0.345
-     - 0.457
-     - 0.189
-     - 0.451
-   * - quiescent IN
-     - 2.383
-     - 2.280
-     - 2.469
-     - 2.047
-     - 2.434
-
-The board holds the rail at the quiescent OUT and derives VFB from it, 1.05 V lower. OUT can
-source only the follower's quiescent current into the line, so the rail must stay within
-75 mV below to 0.2 V above the quiescent OUT. Over that range the full-scale step holds within
-1 % at every corner, and with the rail 0.1 V below it misses by 22 to 43 % (``make rail``).
+VFBTABLE
 
 Operating conditions
 --------------------
