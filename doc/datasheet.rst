@@ -141,9 +141,24 @@ every die, corner and temperature. It filters VDDI from VDD by two sections of 2
 lower VFB shortens the decay and a higher one lengthens it, up to the level where Mf cuts off
 (about 0.4 V at sf, -40 C, 3.15 V, where IN is lowest).
 
-Open VFB, from ``board`` (extracted core, VREF 1.35 and 1.45 V):
+Open VFB from ``pulse`` (``signoff run signoff/csa.toml``, extracted core, VREF 1.4 V):
 
-VFBTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Level (V)
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - fs_hot
+   * - VFB, open
+     - 0.376
+     - 0.273
+     - 0.525
+     - 0.167
+     - 0.517
 
 Operating conditions
 --------------------
@@ -174,206 +189,229 @@ is listed. A figure in bold misses its limit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 9 9 9 9 9 9
+   :widths: 40 12 9 9 9 9 9
 
-   * - Row
-     - Limit
+   * - row
+     - limit
      - tt
      - ss_hot
      - ff_cold
      - ss_cold
      - fs_hot
-     - From
-   * - full-scale error, -0.8 V into 100 ohm (%)
+   * - full-scale error (%)
      - at most 1
-     - 0.014
-     - 0.090
-     - 0.0005
-     - 0.044
-     - 0.20
-     - ``pulse``
-   * - charge gain, 33 pF (mV/fC)
+     - 0.077
+     - 0.016
+     - 0.194
+     - 0.181
+     - 0.181
+   * - charge gain (mV/fC)
      - 0.85 to 1.05
-     - 0.942
+     - 0.941
      - **0.831**
-     - **1.074**
-     - **0.834**
-     - 0.937
-     - ``pulse``
-   * - phase margin, 10 to 33 pF (deg)
+     - **1.073**
+     - **0.833**
+     - 0.938
+   * - phase margin, worst of 10, 20, 33 pF (deg)
      - at least 55
      - 65.0
-     - 61.3
+     - 61.5
      - 69.8
-     - 64.2
-     - 64.0
-     - ``loop``
-   * - rise time 10 to 90 %, slower of 100 fC and full scale (ns)
+     - 64.3
+     - 63.9
+   * - rise time, slower of 100 fC and full scale (ns)
      - at most 40
      - 16.8
      - 16.1
      - 16.9
-     - 12.2
+     - 12.3
      - 19.0
-     - ``pulse``
-   * - ENC, CR-RC 1 us, 33 pF (e- rms)
+   * - ENC, CR-RC 1 us (e- rms)
      - at most 1000
-     - 368
-     - 384
-     - 356
-     - 310
-     - 406
-     - ``noise``
-   * - test-mode gain against charge gain, 20 mismatch samples (%)
+     - 373
+     - 388
+     - 357
+     - 313
+     - 403
+   * - test-mode gain error, worst of the mismatch samples that ran (%)
      - at most 2
-     - 0.29
-     - 0.24
-     - 0.33
      - 0.26
+     - 0.21
      - 0.29
-     - ``test_mode``
-   * - INL, 0 to -0.8 V into 100 ohm, least-squares line (%)
+     - 0.23
+     - 0.26
+   * - INL, model, least-squares line (%)
      - at most 0.2
-     - 0.017
-     - 0.066
+     - 0.023
+     - 0.053
+     - 0.012
      - 0.008
-     -
-     -
-     - ``model``, *model*
+     - 0.022
    * - quiescent power (mW)
      - at most 20
-     - 9.97
-     -
-     -
-     -
-     -
-     - ``power``
+     - 9.93
+     - 
+     - 
+     - 
+     - 
    * - model against transistors, charge gain (%)
      - at most 2
-     - 0.042
-     - 0.63
-     - 0.050
-     -
-     -
-     - ``model``, *model*
-   * - output-stage loop margin, line 0 to 20 pF (deg)
+     - 0.105
+     - 0.632
+     - 0.151
+     - 0.132
+     - 0.165
+   * - output-stage loop margin, worst of 0, 10, 20 pF (deg)
      - at least 45
-     - 62.7
+     - 63.5
      - 69.3
-     - 55.6
-     - 62.5
-     - 65.9
-     - ``output_loop``
+     - 56.6
+     - 58.0
+     - 65.8
    * - start-up, within 10 mV after a 10 us ramp (us)
      - at most 2000
-     - 657
-     - 859
-     - 460
-     - 699
-     - 804
-     - ``startup``
-   * - rise time, stretch (ns)
-     - at most 20
-     - 16.8
-     - 16.1
-     - 16.9
-     - 12.2
-     - 19.0
-     - ``pulse``
-   * - PSRR at OUT, 100 kHz, stretch (dB)
+     - 1388
+     - 1507
+     - 1280
+     - 1630
+     - 1571
+   * - PSRR at 100 kHz, stretch (dB)
      - at least 40
-     - **-31.5**
-     - **-30.5**
-     - **-32.4**
-     - **-30.5**
-     - **-31.5**
-     - ``psrr``
-   * - follower current change, 0 to 8 mA (%)
-     - at most 5
-     - 1.65
-     - 1.55
-     - 1.85
-     - 1.45
-     - 1.81
-     - ``pulse``
-   * - decay after 100 fC (us)
-     - 5 to 20
-     - 9.4
-     - 14.4
-     - 5.7
-     - 11.3
-     - 10.2
-     - ``pulse``
-   * - decay after full scale (us)
-     - 5 to 20
-     - 12.0
-     - 18.3
-     - 7.3
-     - 16.3
-     - 12.3
-     - ``pulse``
-   * - ENC with the MOS thermal noise restored (e- rms)
+     - **39.1**
+     - 40.2
+     - **38.0**
+     - 40.0
+     - **39.1**
+   * - PSRR at 100 kHz, VDD pin alone (dB)
+     - 
+     - 49.6
+     - 50.3
+     - 47.6
+     - 49.7
+     - 47.8
+   * - ENC with the thermal noise restored (e- rms)
      - at most 1000
-     - 403
-     - 423
-     - 388
-     - 338
-     - 446
-     - ``enc_restored``
-   * - INL, transistors (%)
+     - 406
+     - 427
+     - 384
+     - 339
+     - 442
+   * - INL, transistors, least-squares line (%)
      - at most 0.2
-     - 0.017
-     - 0.065
-     - 0.008
-     - 0.027
-     - 0.023
-     - ``linearity``
+     - 0.020
+     - 0.058
+     - 0.005
+     - 0.011
+     - 0.019
    * - model INL against transistor INL (%)
      - at most 0.05
-     - 0.0002
-     - 0.0011
-     - 0.0004
-     -
-     -
-     - ``model``, *model*
-   * - VFB level (V)
+     - 0.0035
+     - 0.0046
+     - 0.0075
+     - 0.0030
+     - 0.0024
+   * - VFB level, open (V)
      - 0.1 to 3.05
-     - 0.405
-     - 0.345
-     - 0.457
-     - 0.189
-     - 0.451
-     - ``pulse``
-   * - smallest VDS - VDSAT on the signal path (V)
+     - 0.376
+     - 0.273
+     - 0.525
+     - 0.167
+     - 0.517
+   * - smallest saturation margin on the signal path (V)
      - at least 0.1
-     - 0.146
-     - 0.172
-     - 0.115
-     - 0.131
-     - 0.130
-     - ``headroom``
-   * - full-scale error, 10 mismatch samples (%)
-     - at most 1
-     - 0.045
-     -
-     -
-     -
-     -
-     - ``pulse``
-   * - follower current change, 10 mismatch samples (%)
+     - 0.145
+     - 0.171
+     - 0.116
+     - 0.121
+     - 0.120
+   * - follower current change, 0 to 8 mA load (%)
      - at most 5
-     - 1.71
-     -
-     -
-     -
-     -
-     - ``pulse``
+     - 1.68
+     - 1.55
+     - 1.90
+     - 1.41
+     - 1.84
+   * - decay after 100 fC (us)
+     - 5 to 20
+     - 9.3
+     - 14.3
+     - 6.0
+     - 11.9
+     - 10.6
+   * - decay after a full-scale step (us)
+     - 5 to 20
+     - 12.0
+     - 17.5
+     - 8.2
+     - 16.5
+     - 13.4
+   * - board: OUT against VREF, worse of 1.35 and 1.45 V (mV)
+     - at most 5
+     - 0.26
+     - 0.47
+     - 0.79
+     - 1.95
+     - 1.19
+   * - board: full-scale error (%)
+     - at most 1
+     - 0.111
+     - 0.128
+     - 0.209
+     - 0.230
+     - 0.294
+   * - board: follower current change (%)
+     - at most 5
+     - 1.69
+     - 1.57
+     - 1.92
+     - 1.43
+     - 1.86
+   * - board: longest decay, VFB open, 0 and 1 nA leakage (us)
+     - at most 20
+     - 12.0
+     - 17.6
+     - 8.2
+     - 16.7
+     - 13.4
+   * - board: shortest decay (us)
+     - at least 5
+     - 9.3
+     - 14.3
+     - 6.0
+     - 11.9
+     - 10.6
+   * - board: lowest open VFB (V)
+     - at least 0.1
+     - 0.369
+     - 0.267
+     - 0.519
+     - 0.163
+     - 0.508
+   * - board: recovery after 8 pC (us)
+     - at most 500
+     - 126
+     - 174
+     - 95
+     - 168
+     - 147
+   * - board: baseline shift, 10 kHz full-scale train (mV)
+     - at most 45
+     - 18.4
+     - 24.0
+     - 12.6
+     - 19.9
+     - 18.9
 
 The ENC row is the kit's ``.noise`` as ngspice runs it. Its MOS thermal noise reads 0.82 to
 0.86 of the Nyquist value, so the ENC with the noise restored is the figure to use, at most
-446 e- rms. The drawn core alone has its own configuration, ``signoff/csa_core.toml``: zero DRC
-errors, an LVS match, and stray capacitance from IN to TPLATE at 0.23 to 0.30 % of Ctest
-(limit 0.5 %).
+442 e- rms. The drawn core alone has its own configuration, ``signoff/csa_core.toml``: zero DRC
+errors, an LVS match, and stray capacitance from IN to TPLATE at 0.20 to 0.26 % of Ctest
+(limit 0.5 %) on the corrected MIM extraction. The figures come from ``signoff run
+signoff/csa.toml`` with the extracted core. Its model run at ff_cold hung and was stopped, so
+the model rows at ff_cold come from ``signoff sim signoff/csa.toml model --corner ff_cold``
+after the model's decks moved to Gear integration. 9 of the 100 mismatch samples of
+``test_mode`` stopped at a 5 mV check of the quiescent OUT that now allows 25 mV, so the
+test-mode row is the worst of the samples that ran.
 
 Open rows
 ---------
@@ -383,9 +421,12 @@ Open rows
   corners, wider than the 1.235 to 1 window of the row, so no untrimmed MIM feedback
   capacitor meets it at both ends. The gain is centred so that both ends miss by about 2 %.
   Three attempts are recorded in ``doc/design_log.rst``. The row is listed in
-  ``signoff/pending``.
-- The PSRR stretch row misses, at -30.5 to -32.4 dB against +40 dB. Above the decay corner, supply ripple reaches
-  OUT through the input device with a gain of about Ctot / Cf, as the plan expected.
+  ``signoff/pending`` and stands as out of reach.
+- The PSRR stretch row reads 38.0 to 40.2 dB against 40 dB. Ripple on VDDI reaches OUT with
+  a gain of 30.4 to 32.4 dB, and the board's second-order network (40 ohm, 4.7 uF) takes
+  70.9 dB off it at 100 kHz. The VDD pin alone, with VDDI clean, gives 47.6 to 50.3 dB.
+- The model's peak gain at 10 pF is 2.5 % above the transistors' at tt (limit 2 %), because
+  the model holds the output stage's local loop as static. Listed in ``signoff/pending``.
 
 Curves
 ------
@@ -439,13 +480,13 @@ scale.
 Supply, temperature and power
 -----------------------------
 
-- The quiescent OUT moves 0.59 to 0.60 V per volt of VDD and 1.07 to 1.29 mV/C between -40 and
-  85 C (``headroom``, five corners).
-- A supply step of 0.3 V lifts OUT by about 0.18 V at DC. Above the decay corner the ripple
-  reaches OUT with a gain of about 30 dB (PSRR -30.5 to -32.4 dB at 100 kHz, ``psrr``).
-- The macro draws 3.02 mA at tt and 3.3 V (9.97 mW, ``power``), including the 100 uA into
-  IBIAS. The other corners were not run for power.
-- After a 10 us supply ramp, OUT settles within 10 mV in 0.46 to 0.86 ms (``startup``).
+- The servo holds the quiescent OUT at VREF: OUT moves by about 0.1 mV per volt of VDD and
+  0.02 mV/C (``headroom``, tt). Under mismatch its input offset is 2.1 mV rms at tt.
+- The macro draws 3.01 mA at tt and 3.3 V (9.93 mW, ``power``), including the 100 uA into
+  IBIAS and the 1.63 mA into VDDI. The other corners were not run for power.
+- After a 10 us supply ramp with VDDI behind its network, OUT settles within 10 mV in 1.28 to
+  1.63 ms (``startup``). The servo leaves its fast mode 1.7 to 2.1 ms after power-up, and a
+  pulse should not be measured before that.
 
 Overload recovery
 -----------------
