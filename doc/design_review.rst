@@ -337,7 +337,9 @@ and the model run on cases it was not fitted on.
      - ``pulse`` sizes the full-scale charge from the 100 fC peak, which holds 2 to 6 % of overshoot
        at 10 to 15 pF.
      - minor
-     - The charge is sized from the settled step, taken back along the decay to the peak's time.
+     - The charge is sized from the 100 fC step read through a 30 ns settling probe, and the
+       full-scale step is read through the same probe; at 10 pF the full-scale error is 0.03 to
+       0.19 % (``pulse`` at tt, ss_hot, ff_cold, fs_hot).
      - ``pulse`` at 10 pF
    * - 39
      - Mf's n-well junctions are in neither the schematic nor the extraction.
