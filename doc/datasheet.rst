@@ -432,7 +432,9 @@ Curves
 ------
 
 Every picture below is drawn by a committed make target from its own runs at tt, ss_hot and
-ff_cold on the macro with the extracted core.
+ff_cold on the macro with the extracted core. They were drawn before the board interface (the
+servo, the decay bias and VDDI) and have not been redrawn since, so they show the macro with
+the rail and VFB set per die.
 
 .. image:: pulse_response.png
    :alt: pulse response at 100 fC and full scale

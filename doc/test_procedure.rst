@@ -69,6 +69,10 @@ The figures hold for the testbench fixture, so the load board reproduces it.
    * - TEST_EN
      - 50 ohm source, 0 V, then VDD with a 1 ns edge
 
+The connections above are those of the board interface. The figures below come from ``make
+test-procedure`` on the macro before it, with the rail and VFB set per die, and were not
+rerun with the servo and the decay bias.
+
 Sequence
 --------
 

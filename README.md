@@ -143,7 +143,10 @@ block simulations of the macro with the extracted core. The model's peak gain at
 ![Pulse testbench at tt](doc/pulse_tt.png)
 
 The plot comes from `make doc-plots` (pulse testbench at tt, extracted core): OUT for 100 fC
-(scaled by 8) and for the full-scale charge.
+(scaled by 8) and for the full-scale charge. It was drawn before the board interface and not
+redrawn; `make` draws the current one in `build/plots/pulse_tt.png`. The schematic picture
+`doc/csa_top_schematic.png` also predates the new pins, because `make xschem-png` failed on
+this machine for want of a font for ImageMagick.
 
 The drawn core has its own configuration, `signoff/csa_core.toml`: zero DRC errors (the kit's
 KLayout deck and Magic's full rules), an LVS match of 47 devices and 14 ports, and the stray
