@@ -70,12 +70,12 @@ proc model::blocks {} {
     return $blocks
 }
 
-# The compiled model in place of the macro's subcircuit. Gear integration, because with the
-# trapezoidal rule the step decks at ff_cold collapsed to femtosecond time steps before the
-# charge arrived.
+# The compiled model in place of the macro's subcircuit. The looser voltage and current
+# tolerances keep the step decks from collapsing to femtosecond time steps before the charge
+# arrives, which both the trapezoidal rule (ff_cold) and Gear (tt, ss_hot) did.
 proc model::behavioural {header osdi card} {
     variable pins
-    return [list ".include $header" {.option method=gear} {.control} "pre_osdi $osdi" {.endc} \
+    return [list ".include $header" {.option vntol=1e-5 abstol=1e-10} {.control} "pre_osdi $osdi" {.endc} \
         ".include $card" ".subckt csa [join $pins]" "Nmodel [join $pins] csa_fitted" {.ends csa}]
 }
 

@@ -409,7 +409,7 @@ errors, an LVS match, and stray capacitance from IN to TPLATE at 0.20 to 0.26 % 
 (limit 0.5 %) on the corrected MIM extraction. The figures come from ``signoff run
 signoff/csa.toml`` with the extracted core. Its model run at ff_cold hung and was stopped, so
 the model rows at ff_cold come from ``signoff sim signoff/csa.toml model --corner ff_cold``
-after the model's decks moved to Gear integration. 9 of the 100 mismatch samples of
+after a change of the model decks' integration settings. 9 of the 100 mismatch samples of
 ``test_mode`` stopped at a 5 mV check of the quiescent OUT that now allows 25 mV, so the
 test-mode row is the worst of the samples that ran.
 
@@ -425,7 +425,8 @@ Open rows
 - The PSRR stretch row reads 38.0 to 40.2 dB against 40 dB. Ripple on VDDI reaches OUT with
   a gain of 30.4 to 32.4 dB, and the board's second-order network (40 ohm, 4.7 uF) takes
   70.9 dB off it at 100 kHz. The VDD pin alone, with VDDI clean, gives 47.6 to 50.3 dB.
-- The model's peak gain at 10 pF is 2.5 % above the transistors' at tt (limit 2 %), because
+- The model's peak gain at 10 pF is 2.2 to 2.5 % above the transistors' at tt, ss_cold and
+  fs_hot (limit 2 %), because
   the model holds the output stage's local loop as static. Listed in ``signoff/pending``.
 
 Curves

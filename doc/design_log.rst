@@ -627,12 +627,14 @@ Model step decks stalled at ff_cold
 - Symptom: in the full sign-off run the model's 100 fC step deck at ff_cold ran for more than
   12 minutes, with ngspice taking time steps of a few fs 33 ns into the run, and had to be
   stopped. The same deck had finished in seconds on the model's own branch.
-- Cause: with the trapezoidal rule the fitted model rings numerically at its stiff internal
-  nodes; a slightly different fit was enough to start it.
-- Fix: the model's decks use Gear integration. The deck then runs in 0.5 s, and the model
-  rows at ff_cold are met.
-- Run: the stalled deck copied and run alone with each option, then ``signoff sim
-  signoff/csa.toml model --corner ff_cold``.
+- Cause: the fitted model's stiff internal nodes drive ngspice's time step down before the
+  charge arrives. Which corner stalls depends on the integration method: Gear cured ff_cold
+  but then stalled tt and ss_hot in a fresh-clone CI run.
+- Fix: the model's decks keep the trapezoidal rule and set vntol to 10 uV and abstol to
+  0.1 nA. The stalled decks of both kinds then finish in under a second, with step levels
+  within 0.01 % of the runs that finished before.
+- Run: the stalled decks copied and run alone with each option, then ``signoff sim
+  signoff/csa.toml model`` at the five corners (7.8 minutes on five cores).
 
 Quiescent check stopped mismatch samples
 ----------------------------------------

@@ -87,8 +87,8 @@ Figures from `signoff run signoff/csa.toml` with the extracted core, at the five
 as the fixture sets it: VREF and the rail at 1.4 V (the `board` rows at 1.35 and 1.45 V),
 VFB open and VDDI behind its network. A figure in bold misses its limit. That run's model
 testbench at ff_cold hung in a trapezoidal-rule time step and was stopped; the model rows at
-ff_cold come from `signoff sim signoff/csa.toml model --corner ff_cold` after the model's
-decks moved to Gear integration. In the same run 9 of the 100 mismatch samples of
+ff_cold come from `signoff sim signoff/csa.toml model --corner ff_cold` after a change of the
+model decks' integration settings (`doc/design_log.rst`). In the same run 9 of the 100 mismatch samples of
 `test_mode` stopped at the testbench's old 5 mV check of the quiescent OUT, which now allows
 25 mV, so the test-mode row lists the worst of the samples that ran.
 
@@ -127,7 +127,7 @@ decks moved to Gear integration. In the same run 9 of the 100 mismatch samples o
 The rows from the restored ENC down, the model rows and the board rows are the project's own.
 The model rows come from the Verilog-A model (`model/csa.va`), fitted at each corner from
 block simulations of the macro with the extracted core. The model's peak gain at 10 pF is
-2.5 % above the transistors' at tt and is pending (`doc/design_log.rst`).
+2.2 to 2.5 % above the transistors' at tt, ss_cold and fs_hot and is pending (`doc/design_log.rst`).
 
 - The charge gain is out of reach: the MIM area corner alone spreads 1/Cf by 1.253 to 1
   against a 1.235 to 1 window, and three attempts are in `doc/design_log.rst`.
