@@ -143,8 +143,8 @@ block simulations of the macro with the extracted core. The model's peak gain at
 ![Pulse testbench at tt](doc/pulse_tt.png)
 
 The plot comes from `make doc-plots` (pulse testbench at tt, extracted core): OUT for 100 fC
-(scaled by 8) and for the full-scale charge. It was drawn before the board interface and not
-redrawn; `make` draws the current one in `build/plots/pulse_tt.png`. The schematic picture
+(scaled by 8) and for the full-scale charge. It was drawn by `make` in a fresh clone with the
+board interface in place (VREF 1.4 V, VFB open). The schematic picture
 `doc/csa_top_schematic.png` also predates the new pins, because `make xschem-png` failed on
 this machine for want of a font for ImageMagick.
 
