@@ -179,6 +179,8 @@ Operating conditions
      - 100 ohm to the rail above, 0 to 20 pF
    * - bias
      - 100 uA into IBIAS
+   * - supply ramp, VDD and IBIAS from 0 V
+     - at most 1 ms
 
 Performance
 -----------
@@ -394,13 +396,15 @@ is listed. A figure in bold misses its limit.
      - 95
      - 168
      - 147
-   * - board: baseline shift, 10 kHz full-scale train (mV)
+   * - board: baseline shift after 60 full-scale charges at 10 kHz (mV)
      - at most 45
      - 18.4
      - 24.0
      - 12.6
      - 19.9
      - 18.9
+
+The shift still grows after 60 charges, so a longer train gives a larger shift.
 
 The ENC row is the kit's ``.noise`` as ngspice runs it. Its MOS thermal noise reads 0.82 to
 0.86 of the Nyquist value, so the ENC with the noise restored is the figure to use, at most
@@ -416,11 +420,11 @@ test-mode row is the worst of the samples that ran.
 Open rows
 ---------
 
-- Charge gain misses at the three corners with high or low capacitors (0.831, 0.834 and
-  1.074 mV/fC). The MIM capacitor's area term alone spreads 1/Cf by 1.253 to 1 over the
+- Charge gain misses at the three corners with high or low capacitors (0.831, 0.833 and
+  1.073 mV/fC). The MIM capacitor's area term alone spreads 1/Cf by 1.255 to 1 over the
   corners, wider than the 1.235 to 1 window of the row, so no untrimmed MIM feedback
   capacitor meets it at both ends. The gain is centred so that both ends miss by about 2 %.
-  Three attempts are recorded in ``doc/design_log.rst``. The row is listed in
+  The three attempts are recorded in ``doc/attempts/charge_gain_1.rst`` to ``_3.rst``. The row is listed in
   ``signoff/pending`` and stands as out of reach.
 - The PSRR stretch row reads 38.0 to 40.2 dB against 40 dB. Ripple on VDDI reaches OUT with
   a gain of 30.4 to 32.4 dB, and the board's second-order network (40 ohm, 4.7 uF) takes
@@ -489,7 +493,15 @@ Supply, temperature and power
   IBIAS and the 1.63 mA into VDDI. The other corners were not run for power.
 - After a 10 us supply ramp with VDDI behind its network, OUT settles within 10 mV in 1.28 to
   1.63 ms (``startup``). The servo leaves its fast mode 1.7 to 2.1 ms after power-up, and a
-  pulse should not be measured before that.
+  pulse should not be measured before that. With the ramp of the same testbench set to 1 ms,
+  OUT is within 10 mV of VREF 0.92 to 1.38 ms after the ramp ends, and fast mode ends 2.36 to
+  2.68 ms after its start (one run at each corner, extracted core, outside CI).
+- A slower supply ramp fails, because the power-up timer runs from the bias and fast mode ends
+  before VDD is up. OUT then takes up to tens of milliseconds to reach VREF. A 3 ms ramp fails
+  at ss_cold, where OUT is still 133 mV above VREF 10 ms after the ramp. A 10 ms ramp fails at
+  every corner. OUT last leaves the 10 mV band 3.9 ms (ff_cold), 8.2 ms (ss_cold) and 18.2 ms
+  (tt) after the ramp, and at ss_hot and fs_hot it is still 0.43 and 1.08 V below VREF 10 ms
+  after the ramp and climbs at about 15 mV/ms (same runs with 3 and 10 ms ramps).
 
 Overload recovery
 -----------------
@@ -508,20 +520,21 @@ the charge until OUT is back within 10 mV of its quiescent level:
      - ss_cold
      - fs_hot
    * - full-scale charge
-     - 43
+     - 44
      - 66
-     - 26
-     - 54
-     - 46
+     - 29
+     - 57
+     - 49
    * - five times full scale
-     - 95
-     - 143
-     - 59
-     - 135
-     - 94
+     - 89
+     - 129
+     - 63
+     - 126
+     - 100
 
 These come from ``make overload`` (``bench/overload.sp`` through ``sweeps/overload.toml``,
-five corners, extracted core), which is outside CI.
+five corners, extracted core, with the servo, the decay bias and VDDI in place), which is
+outside CI.
 
 Behavioural model
 -----------------

@@ -345,7 +345,7 @@ Charge gain at the capacitor corners, attempts two and three
    four corners on a copy of the schematic. It was not kept, because two units cannot form the
    common-centroid array with Ctest and the gain still misses at both ends.
 
-The area term alone spreads 1/Cf by 1.115 / 0.89 = 1.253 to 1, so no unit size brings an
+The area term alone spreads 1/Cf by 2.231 / 1.778 = 1.255 to 1, so no unit size brings an
 untrimmed MIM feedback capacitor inside the 1.235 to 1 window. The row stays pending with
 0.831 to 1.073 mV/fC.
 

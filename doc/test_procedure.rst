@@ -76,8 +76,9 @@ rerun with the servo and the decay bias.
 Sequence
 --------
 
-1. Ramp VDD, IBIAS and the rail together with TEST and TEST_EN at 0 V, and wait 10 ms, which
-   is well past the servo's change to slow mode (1.7 to 2.1 ms).
+1. Ramp VDD, IBIAS and the rail together within 1 ms with TEST and TEST_EN at 0 V, and wait
+   10 ms, which is well past the servo's change to slow mode (at most 2.7 ms after the start
+   of a 1 ms ramp). A slower ramp leaves OUT away from VREF for tens of milliseconds.
 2. Assert TEST_EN and wait 10 us.
 3. Average OUT over the 1 us that ends 10 ns before the step. This is the baseline.
 4. Step TEST from 0 to 10 mV.

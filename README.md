@@ -24,7 +24,10 @@ pin of its own, VDDI, which the board filters from VDD.
 - `csa_servo` compares OUT with VREF and trims the shift current so that the quiescent OUT
   equals VREF. It is an integrator with a time constant of 2.4 to 3.8 ms, clipped ten times
   harder for OUT below VREF (the pulses' direction) than above, and a power-up timer runs it
-  about a hundred times faster for the first 1.7 to 2.1 ms.
+  about a hundred times faster for the first 1.7 to 2.1 ms after a 10 us supply ramp, and
+  for up to 2.7 ms from the start of a 1 ms ramp. Start-up holds for a supply ramp of at
+  most 1 ms. The timer runs from the bias, so on a slower ramp fast mode ends before VDD is up
+  and OUT takes up to tens of milliseconds to reach VREF (`doc/datasheet.rst`).
 - `csa_decay` biases Mf's gate from a replica of one of its segments on F, so the decay no
   longer depends on a board voltage. The VFB pin is left open, or driven to override it.
 - The input branch's PMOS side (input device, load, cascode, their bias diodes and filters)
@@ -122,15 +125,16 @@ model decks' integration settings (`doc/design_log.rst`). In the same run 9 of t
 | board: shortest decay (us) | at least 5 | 9.3 | 14.3 | 6.0 | 11.9 | 10.6 |
 | board: lowest open VFB (V) | at least 0.1 | 0.369 | 0.267 | 0.519 | 0.163 | 0.508 |
 | board: recovery after 8 pC (us) | at most 500 | 126 | 174 | 95 | 168 | 147 |
-| board: baseline shift, 10 kHz full-scale train (mV) | at most 45 | 18.4 | 24.0 | 12.6 | 19.9 | 18.9 |
+| board: baseline shift after 60 full-scale charges at 10 kHz (mV) | at most 45 | 18.4 | 24.0 | 12.6 | 19.9 | 18.9 |
 
+The shift still grows after 60 charges, so a longer train gives a larger shift.
 The rows from the restored ENC down, the model rows and the board rows are the project's own.
 The model rows come from the Verilog-A model (`model/csa.va`), fitted at each corner from
 block simulations of the macro with the extracted core. The model's peak gain at 10 pF is
 2.2 to 2.5 % above the transistors' at tt, ss_cold and fs_hot and is pending (`doc/design_log.rst`).
 
-- The charge gain is out of reach: the MIM area corner alone spreads 1/Cf by 1.253 to 1
-  against a 1.235 to 1 window, and three attempts are in `doc/design_log.rst`.
+- The charge gain is out of reach: the MIM area corner alone spreads 1/Cf by 1.255 to 1
+  against a 1.235 to 1 window. The three attempts are recorded in `doc/attempts/`.
 - The PSRR stretch row misses by up to 2 dB. Ripple on VDDI reaches OUT with a gain of
   31 dB (the VDDI pin alone gives -30.4 to -32.4 dB), and the second-order board network of
   40 ohm and 4.7 uF attenuates it by 70.9 dB at 100 kHz, so the input path alone limits the
@@ -138,7 +142,8 @@ block simulations of the macro with the extracted core. The model's peak gain at
   the network's settling, which the 2000 us start-up row and the servo's mode change must
   outlast.
 - Under mismatch the servo's input offset moves the quiescent OUT from VREF by 2.1 mV rms at
-  tt (19 samples of `test_mode`), at most 4.9 mV in the samples that ran.
+  tt (19 samples of `test_mode`), at most 4.9 mV in the 91 samples that ran. The other 9
+  stopped because their offset exceeded 5 mV.
 
 ![Pulse testbench at tt](doc/pulse_tt.png)
 
