@@ -646,3 +646,15 @@ Quiescent check stopped mismatch samples
 - Fix: the shared check allows 25 mV and prints the offset. The 5 mV limit stays on the
   nominal level, in the ``board`` row.
 - Run: ``signoff run signoff/csa.toml``, ``test_mode`` at the five corners, 20 samples each.
+
+Start-up after a slow supply ramp
+---------------------------------
+
+- Symptom: with VDD, IBIAS and the rail ramped over 10 ms, OUT was still up to 1.08 V below
+  VREF 10 ms after the ramp at fs_hot. After a 3 ms ramp at ss_cold it sat 133 mV above VREF.
+- Cause: the power-up timer charges from the bias as soon as the bias exists, and the Schmitt
+  inverter's threshold scales with VDD, so fast mode ends before the supply is up. In slow
+  mode the clipped servo corrects OUT below VREF at about 15 mV/ms.
+- Fix: none in the circuit. The datasheet limits the supply ramp to 1 ms.
+- Run: ``startup`` with its ramp set to 1, 3 and 10 ms in a copy of the deck, five corners,
+  extracted core.
