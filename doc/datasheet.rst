@@ -497,11 +497,12 @@ Supply, temperature and power
   OUT is within 10 mV of VREF 0.92 to 1.38 ms after the ramp ends, and fast mode ends 2.36 to
   2.68 ms after its start (one run at each corner, extracted core, outside CI).
 - A slower supply ramp fails, because the power-up timer runs from the bias and fast mode ends
-  before VDD is up. OUT then takes up to tens of milliseconds to reach VREF. A 3 ms ramp fails
-  at ss_cold, where OUT is still 133 mV above VREF 10 ms after the ramp. A 10 ms ramp fails at
-  every corner. OUT last leaves the 10 mV band 3.9 ms (ff_cold), 8.2 ms (ss_cold) and 18.2 ms
-  (tt) after the ramp, and at ss_hot and fs_hot it is still 0.43 and 1.08 V below VREF 10 ms
-  after the ramp and climbs at about 15 mV/ms (same runs with 3 and 10 ms ramps).
+  before VDD is up. OUT then takes tens of milliseconds or longer to reach VREF. A 3 ms ramp
+  fails at ss_cold, where OUT is still 133 mV above VREF 10 ms after the ramp and moves by
+  about 0.4 mV/ms. A 10 ms ramp fails at every corner. OUT last leaves the 10 mV band 3.9 ms
+  (ff_cold), 8.2 ms (ss_cold) and 18.2 ms (tt) after the ramp, and at ss_hot and fs_hot it is
+  still 0.43 and 1.08 V below VREF 10 ms after the ramp and climbs at about 15 mV/ms (same
+  runs with 3 and 10 ms ramps).
 
 Overload recovery
 -----------------

@@ -27,7 +27,7 @@ pin of its own, VDDI, which the board filters from VDD.
   about a hundred times faster for the first 1.7 to 2.1 ms after a 10 us supply ramp, and
   for up to 2.7 ms from the start of a 1 ms ramp. Start-up holds for a supply ramp of at
   most 1 ms. The timer runs from the bias, so on a slower ramp fast mode ends before VDD is up
-  and OUT takes up to tens of milliseconds to reach VREF (`doc/datasheet.rst`).
+  and OUT takes tens of milliseconds or longer to reach VREF (`doc/datasheet.rst`).
 - `csa_decay` biases Mf's gate from a replica of one of its segments on F, so the decay no
   longer depends on a board voltage. The VFB pin is left open, or driven to override it.
 - The input branch's PMOS side (input device, load, cascode, their bias diodes and filters)
