@@ -404,7 +404,9 @@ is listed. A figure in bold misses its limit.
      - 19.9
      - 18.9
 
-The shift still grows after 60 charges, so a longer train gives a larger shift.
+The shift still grows after 60 charges, so a longer train gives a larger shift. With the
+train of ``board_train`` run on to 150 charges at ss_hot (one run, extracted core, outside
+CI), it is 24.0 mV after 60 charges, about 30.5 mV after 100 and 33.4 mV after 150.
 
 The ENC row is the kit's ``.noise`` as ngspice runs it. Its MOS thermal noise reads 0.82 to
 0.86 of the Nyquist value, so the ENC with the noise restored is the figure to use, at most
@@ -424,8 +426,8 @@ Open rows
   1.073 mV/fC). The MIM capacitor's area term alone spreads 1/Cf by 1.255 to 1 over the
   corners, wider than the 1.235 to 1 window of the row, so no untrimmed MIM feedback
   capacitor meets it at both ends. The gain is centred so that both ends miss by about 2 %.
-  The three attempts are recorded in ``doc/attempts/charge_gain_1.rst`` to ``_3.rst``. The row is listed in
-  ``signoff/pending`` and stands as out of reach.
+  The three attempts are recorded in ``doc/attempts/charge_gain_1.rst`` to ``_3.rst``. The
+  row is listed in ``signoff/pending`` and stands as out of reach.
 - The PSRR stretch row reads 38.0 to 40.2 dB against 40 dB. Ripple on VDDI reaches OUT with
   a gain of 30.4 to 32.4 dB, and the board's second-order network (40 ohm, 4.7 uF) takes
   70.9 dB off it at 100 kHz. The VDD pin alone, with VDDI clean, gives 47.6 to 50.3 dB.
